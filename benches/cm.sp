@@ -1,0 +1,71 @@
+WOOSA full-scale shift with the held output common mode
+
+.include ../cells/woosa_core.spice
+.include core.inc
+.include ties_conversion.inc
+.include fixture.inc
+.options klu
+
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vclk clk_source vss pulse(0 {vdd} 1.975n 50p 50p 1.95n 4n)
+rclk clk_source clk 50
+
+* code 15 throughout
+vcode code vss {vdd}
+rd1 code d1 500
+rd2 code d2 500
+rd3 code d3 500
+rd4 code d4 500
+rd5 code d5 500
+rd6 code d6 500
+rd7 code d7 500
+rd8 code d8 500
+rd9 code d9 500
+rd10 code d10 500
+rd11 code d11 500
+rd12 code d12 500
+rd13 code d13 500
+rd14 code d14 500
+rd15 code d15 500
+
+.control
+alterparam dvcm=-0.1
+reset
+save vcmp#branch @m.xdut.xarray.xu24.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xarray.xu24.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xarray.xu24.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xarray.xu24.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+tran 20p 14n 0 100p
+let ipos = -i(vcmp)
+meas tran fs_low avg ipos from=12n to=14n
+let fs_low_ua = fs_low * 1e6
+set fs_low_ua = "$&fs_low_ua"
+let source_margin = @m.xdut.xarray.xu24.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xarray.xu24.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode_margin = @m.xdut.xarray.xu24.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xarray.xu24.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran source_margin_v find source_margin at=13.9n
+meas tran cascode_margin_v find cascode_margin at=13.9n
+set source_margin_v = "$&source_margin_v"
+set cascode_margin_v = "$&cascode_margin_v"
+
+alterparam dvcm=0
+reset
+save vcmp#branch
+tran 20p 14n 0 100p
+let ipos = -i(vcmp)
+meas tran fs_nominal avg ipos from=12n to=14n
+let fs_nominal_ua = fs_nominal * 1e6
+set fs_nominal_ua = "$&fs_nominal_ua"
+
+alterparam dvcm=0.1
+reset
+save vcmp#branch
+tran 20p 14n 0 100p
+let ipos = -i(vcmp)
+meas tran fs_high avg ipos from=12n to=14n
+let fs_high_ua = fs_high * 1e6
+set fs_high_ua = "$&fs_high_ua"
+
+echo fs_low_ua = $fs_low_ua
+echo fs_nominal_ua = $fs_nominal_ua
+echo fs_high_ua = $fs_high_ua
+echo source_margin_low_v = $source_margin_v
+echo cascode_margin_low_v = $cascode_margin_v
+.endc

@@ -1,0 +1,45 @@
+WOOSA settling of a full-scale code step
+
+.include ../cells/woosa_core.spice
+.include core.inc
+.include ties_conversion.inc
+.include fixture.inc
+
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+* conversion clock, 50 % points at 2 ns + k 4 ns
+vclk clk_source vss pulse(0 {vdd} 1.975n 50p 50p 1.95n 4n)
+rclk clk_source clk 50
+
+* code 0, then 15 from the edge at 10 ns, then 0 from the edge at 22 ns
+vcode code vss pwl(0 0 8n 0 8.1n {vdd} 20n {vdd} 20.1n 0)
+rd1 code d1 500
+rd2 code d2 500
+rd3 code d3 500
+rd4 code d4 500
+rd5 code d5 500
+rd6 code d6 500
+rd7 code d7 500
+rd8 code d8 500
+rd9 code d9 500
+rd10 code d10 500
+rd11 code d11 500
+rd12 code d12 500
+rd13 code d13 500
+rd14 code d14 500
+rd15 code d15 500
+
+.control
+save clk vcmp#branch vcmn#branch
+tran 5p 34n 0 20p
+let ipos = -i(vcmp)
+let ineg = -i(vcmn)
+let idiff = ipos - ineg
+meas tran full_scale_ua avg ipos from=18n to=21.9n
+let full_scale_ua = full_scale_ua * 1e6
+print full_scale_ua
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt clk idiff
+.endc
