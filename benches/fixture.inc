@@ -1,7 +1,4 @@
-* reference current and output loads
-
-iref vss iref 20u
-cpin iref vss 2p
+* output loads
 
 xrp outp hp sky130_fd_pr__res_generic_po w=2 l=4.16
 xrn outn hn sky130_fd_pr__res_generic_po w=2 l=4.16

@@ -8,6 +8,8 @@ WOOSA leakage of the off switches of position 4 in conversion
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
+iref vss iref 20u
+cpin iref vss 2p
 vclk clk_source vss pulse(0 {vdd} 1.975n 50p 50p 1.95n 4n)
 rclk clk_source clk 50
 

@@ -7,6 +7,8 @@ WOOSA settling of a full-scale code step
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
+iref vss iref 20u
+cpin iref vss 2p
 
 * conversion clock, 50 % points at 2 ns + k 4 ns
 vclk clk_source vss pulse(0 {vdd} 1.975n 50p 50p 1.95n 4n)

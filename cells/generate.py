@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Writes the netlists whose port lists and instances are too regular to type: cells/woosa_array.spice,
-cells/woosa_core.spice, and the testbench includes benches/core.inc and benches/ties_*.inc."""
+cells/woosa_core.spice, and the testbench includes benches/core.inc, benches/array.inc, benches/ties_*.inc and benches/codes_random.inc."""
 
 import pathlib
+import random
 
 POSITIONS = 9
 CANDIDATES = 6
@@ -123,6 +124,10 @@ def core_instance():
     return BANNER.format(name="core.inc") + wrap(["xdut", *core_ports(), "woosa_core"]) + "\n"
 
 
+def array_instance():
+    return BANNER.format(name="array.inc") + wrap(["xarray", *["iref" if port == "vb" else port for port in array_ports()], "woosa_array"]) + "\n"
+
+
 def control_ports():
     return core_ports()[core_ports().index("sel0"):core_ports().index("cmp_out")]
 
@@ -144,9 +149,30 @@ TIES = {
             ("sel24", "cala24", "calb24", f"cala{REFERENCE}", f"calb{REFERENCE}", "int_en", "int_rst", "int_swap", "int_chop", "cmp_clk")),
 }
 
+def random_codes(name, seed, cycles, start, period=4.0, edge=0.1):
+    """Thermometer codes from a fixed seed, the first set up at start (ns), each half a period ahead of its clock edge."""
+    generator = random.Random(seed)
+    codes = [generator.randrange(16) for _ in range(cycles)]
+    lines = [BANNER.format(name=name), f"* codes from {start:g} ns: {' '.join(map(str, codes))}"]
+    for cell in range(1, CELLS + 1):
+        points, level = ["0 0"], False
+        for k, code in enumerate(codes):
+            if (code >= cell) != level:
+                when = start + k * period
+                points += [f"{when:g}n {'{vdd}' if level else '0'}", f"{when + edge:g}n {'0' if level else '{vdd}'}"]
+                level = not level
+        lines.append(f"vcode{cell} code{cell} vss pwl({' '.join(points)})")
+        lines.append(f"rd{cell} code{cell} d{cell} 500")
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     (HERE / "woosa_array.spice").write_text(array())
     (HERE / "woosa_core.spice").write_text(core())
     (HERE.parent / "benches" / "core.inc").write_text(core_instance())
+    (HERE.parent / "benches" / "array.inc").write_text(array_instance())
     for name, (high, driven) in TIES.items():
         (HERE.parent / "benches" / f"ties_{name}.inc").write_text(ties(high, driven).replace("a ties include", f"ties_{name}.inc"))
+    (HERE.parent / "benches" / "codes_random.inc").write_text(random_codes("codes_random.inc", 1, 40, 8))
+    # after three comparisons of 136 calibration cycles from 144 ns
+    (HERE.parent / "benches" / "codes_top.inc").write_text(random_codes("codes_top.inc", 2, 40, 13304))

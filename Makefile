@@ -1,0 +1,38 @@
+PYTHON ?= python3
+CONFIG := signoff/woosa.toml
+CORNER ?= typical
+
+GENERATED := cells/woosa_array.spice cells/woosa_core.spice benches/core.inc benches/array.inc \
+             benches/ties_conversion.inc benches/ties_startup.inc benches/ties_cal.inc \
+             benches/codes_random.inc benches/codes_top.inc
+
+.PHONY: all build netlists sim test pytest signoff stress clean
+
+all: sim
+
+include rtl/rtl.mk
+
+build: netlists rtl
+
+netlists: $(GENERATED)
+
+$(GENERATED) &: cells/generate.py
+	$(PYTHON) cells/generate.py
+
+# whole-circuit run at one corner
+sim: build
+	signoff sim $(CONFIG) top --corner $(CORNER)
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+# the load-pair stress case of the calibration, recorded in doc/stress.rst
+stress: build
+	signoff sim $(CONFIG) cal_stress --corner $(CORNER)
+
+clean:
+	rm -rf build
