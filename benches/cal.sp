@@ -63,14 +63,15 @@ rcmp_clk cmp_clk_source cmp_clk 1k
 
 .control
 * currents of the candidate and the reference on their lines, in reset
-save @m.xarray.xu24.xm1.msky130_fd_pr__nfet_01v8[id] @m.xarray.xu54.xm1.msky130_fd_pr__nfet_01v8[id]
+save vdd @m.xarray.xu24.xm1.msky130_fd_pr__nfet_01v8[id] @m.xarray.xu54.xm1.msky130_fd_pr__nfet_01v8[id]
 tran 1n 128n 0 4n
 meas tran candidate_a avg @m.xarray.xu24.xm1.msky130_fd_pr__nfet_01v8[id] from=64n to=128n
 meas tran reference_a avg @m.xarray.xu54.xm1.msky130_fd_pr__nfet_01v8[id] from=64n to=128n
 let difference_na = (candidate_a - reference_a) * 1e9
 print difference_na
 set difference = "$&difference_na"
-set supply = "$&v(vdd)[0]"
+meas tran supply_v find v(vdd) at=100n
+set supply = "$&supply_v"
 
 * four comparisons: the candidate as x and as y, 20 nA above and below the reference
 set wrong = 0
@@ -87,8 +88,9 @@ foreach x 1 0
     let case = $case + 1
     set case = "$&case"
     let expected = (2 * $x - 1) * $side
-    meas tran strobe_v find v(q) - v(p) at=4222n
-    meas tran phase1_v find v(q) - v(p) at=2174n
+    let differential = v(q) - v(p)
+    meas tran strobe_v find differential at=4222n
+    meas tran phase1_v find differential at=2174n
     meas tran decision_v find v(cmp_out) at=4340n
     let margin_mv = expected * strobe_v * 1e3
     let phase1_mv = expected * phase1_v * 1e3
@@ -98,7 +100,7 @@ foreach x 1 0
     let wrong = $wrong + 1 - right
     set wrong = "$&wrong"
     echo case{$case}_candidate_x = $x
-    echo case{$case}_trim_na = $&trim
+    echo case{$case}_trim_na = $trim
     echo case{$case}_strobe_mv = $&strobe_mv
     echo case{$case}_margin_mv = $&margin_mv
     echo case{$case}_phase1_mv = $&phase1_mv
@@ -112,7 +114,7 @@ end
 let separation_x_mv = $strobe1 - $strobe2
 let separation_y_mv = $strobe4 - $strobe3
 compose margins values $margin1 $margin2 $margin3 $margin4
-let margin_mv = min(margins)
+let margin_mv = vecmin(margins)
 print separation_x_mv separation_y_mv margin_mv
 echo wrong = $wrong
 .endc

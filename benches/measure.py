@@ -471,7 +471,7 @@ def main(argv=None):
     top.add_argument("--candidates", type=int, nargs="+", default=[24, 25])
     top.add_argument("--reference", type=int, default=54)
     top.add_argument("--cell", type=int, default=8, help="the cell of the searched position")
-    top.add_argument("--codes-from", type=float, default=13.31e-6, help="start of the code sequence, s")
+    top.add_argument("--codes-from", type=float, default=13.566e-6, help="start of the code sequence, s")
     top.add_argument("--level", type=float, help="logic threshold, default SIGNOFF_VDD / 2")
     top.set_defaults(run=top_command)
 

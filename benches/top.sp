@@ -22,8 +22,8 @@ cpin iref vss 2p
 * can rise (after two or three comparisons), through the code sequence. The gate is closed between the
 * windows, and stopping the source there saves four breakpoints every period of the 13 us run.
 vclk_start clk_source clk_mid1 pulse(0 {vdd} 1.975n 50p 50p 1.95n 4n 50)
-vclk_two clk_mid1 clk_mid2 pulse(0 {vdd} 8801.975n 50p 50p 1.95n 4n 30)
-vclk_three clk_mid2 vss pulse(0 {vdd} 13161.975n 50p 50p 1.95n 4n 78)
+vclk_two clk_mid1 clk_mid2 pulse(0 {vdd} 9057.975n 50p 50p 1.95n 4n 30)
+vclk_three clk_mid2 vss pulse(0 {vdd} 13417.975n 50p 50p 1.95n 4n 79)
 rclk clk_source clk 50
 
 * reset and start; the first comparison begins on the calibration clock edge at 144 ns
@@ -45,7 +45,7 @@ save vdd xdut.p xdut.q clk cal_done cmp_clk cmp_out cala24 cala25 cala54 calb24 
 + @m.xdut.xarray.xo13.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xo14.xm1.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xarray.xo15.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xu25.xm1.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xarray.xu54.xm1.msky130_fd_pr__nfet_01v8[id]
-tran 1n 13470n 0 4n
+tran 1n 13730n 0 4n
 
 * power-up: every source that conducts in reset, before the search starts
 meas tran powerup_cell1 avg @m.xdut.xarray.xo1.xm1.msky130_fd_pr__nfet_01v8[id] from=100n to=140n
@@ -68,20 +68,21 @@ meas tran powerup_cell15 avg @m.xdut.xarray.xo15.xm1.msky130_fd_pr__nfet_01v8[id
 let i24 = @m.xdut.xarray.xu24.xm1.msky130_fd_pr__nfet_01v8[id]
 let i25 = @m.xdut.xarray.xu25.xm1.msky130_fd_pr__nfet_01v8[id]
 let i54 = @m.xdut.xarray.xu54.xm1.msky130_fd_pr__nfet_01v8[id]
-meas tran cell1 avg @m.xdut.xarray.xo1.xm1.msky130_fd_pr__nfet_01v8[id] from=13310n to=13470n
-meas tran cell2 avg @m.xdut.xarray.xo2.xm1.msky130_fd_pr__nfet_01v8[id] from=13310n to=13470n
-meas tran cell3 avg @m.xdut.xarray.xo3.xm1.msky130_fd_pr__nfet_01v8[id] from=13310n to=13470n
-meas tran cell4 avg @m.xdut.xarray.xu0.xm1.msky130_fd_pr__nfet_01v8[id] from=13310n to=13470n
-meas tran cell5 avg @m.xdut.xarray.xu6.xm1.msky130_fd_pr__nfet_01v8[id] from=13310n to=13470n
-meas tran cell6 avg @m.xdut.xarray.xu12.xm1.msky130_fd_pr__nfet_01v8[id] from=13310n to=13470n
-meas tran cell7 avg @m.xdut.xarray.xu18.xm1.msky130_fd_pr__nfet_01v8[id] from=13310n to=13470n
-meas tran cell9 avg @m.xdut.xarray.xu30.xm1.msky130_fd_pr__nfet_01v8[id] from=13310n to=13470n
-meas tran cell10 avg @m.xdut.xarray.xu36.xm1.msky130_fd_pr__nfet_01v8[id] from=13310n to=13470n
-meas tran cell11 avg @m.xdut.xarray.xu42.xm1.msky130_fd_pr__nfet_01v8[id] from=13310n to=13470n
-meas tran cell12 avg @m.xdut.xarray.xu48.xm1.msky130_fd_pr__nfet_01v8[id] from=13310n to=13470n
-meas tran cell13 avg @m.xdut.xarray.xo13.xm1.msky130_fd_pr__nfet_01v8[id] from=13310n to=13470n
-meas tran cell14 avg @m.xdut.xarray.xo14.xm1.msky130_fd_pr__nfet_01v8[id] from=13310n to=13470n
-meas tran cell15 avg @m.xdut.xarray.xo15.xm1.msky130_fd_pr__nfet_01v8[id] from=13310n to=13470n
+meas tran cell1 avg @m.xdut.xarray.xo1.xm1.msky130_fd_pr__nfet_01v8[id] from=13566n to=13730n
+meas tran cell2 avg @m.xdut.xarray.xo2.xm1.msky130_fd_pr__nfet_01v8[id] from=13566n to=13730n
+meas tran cell3 avg @m.xdut.xarray.xo3.xm1.msky130_fd_pr__nfet_01v8[id] from=13566n to=13730n
+meas tran cell4 avg @m.xdut.xarray.xu0.xm1.msky130_fd_pr__nfet_01v8[id] from=13566n to=13730n
+meas tran cell5 avg @m.xdut.xarray.xu6.xm1.msky130_fd_pr__nfet_01v8[id] from=13566n to=13730n
+meas tran cell6 avg @m.xdut.xarray.xu12.xm1.msky130_fd_pr__nfet_01v8[id] from=13566n to=13730n
+meas tran cell7 avg @m.xdut.xarray.xu18.xm1.msky130_fd_pr__nfet_01v8[id] from=13566n to=13730n
+meas tran cell9 avg @m.xdut.xarray.xu30.xm1.msky130_fd_pr__nfet_01v8[id] from=13566n to=13730n
+meas tran cell10 avg @m.xdut.xarray.xu36.xm1.msky130_fd_pr__nfet_01v8[id] from=13566n to=13730n
+meas tran cell11 avg @m.xdut.xarray.xu42.xm1.msky130_fd_pr__nfet_01v8[id] from=13566n to=13730n
+meas tran cell12 avg @m.xdut.xarray.xu48.xm1.msky130_fd_pr__nfet_01v8[id] from=13566n to=13730n
+meas tran cell13 avg @m.xdut.xarray.xo13.xm1.msky130_fd_pr__nfet_01v8[id] from=13566n to=13730n
+meas tran cell14 avg @m.xdut.xarray.xo14.xm1.msky130_fd_pr__nfet_01v8[id] from=13566n to=13730n
+meas tran cell15 avg @m.xdut.xarray.xo15.xm1.msky130_fd_pr__nfet_01v8[id] from=13566n to=13730n
+print cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell9 cell10 cell11 cell12 cell13 cell14 cell15
 let ipos = -i(vcmp)
 let ineg = -i(vcmn)
 let code = (v(d1) gt v(vdd) / 2) + (v(d2) gt v(vdd) / 2) + (v(d3) gt v(vdd) / 2) + (v(d4) gt v(vdd) / 2) + (v(d5) gt v(vdd) / 2) + (v(d6) gt v(vdd) / 2) + (v(d7) gt v(vdd) / 2) + (v(d8) gt v(vdd) / 2) + (v(d9) gt v(vdd) / 2) + (v(d10) gt v(vdd) / 2) + (v(d11) gt v(vdd) / 2) + (v(d12) gt v(vdd) / 2) + (v(d13) gt v(vdd) / 2) + (v(d14) gt v(vdd) / 2) + (v(d15) gt v(vdd) / 2)

@@ -174,5 +174,5 @@ if __name__ == "__main__":
     for name, (high, driven) in TIES.items():
         (HERE.parent / "benches" / f"ties_{name}.inc").write_text(ties(high, driven).replace("a ties include", f"ties_{name}.inc"))
     (HERE.parent / "benches" / "codes_random.inc").write_text(random_codes("codes_random.inc", 1, 40, 8))
-    # after three comparisons of 136 calibration cycles from 144 ns
-    (HERE.parent / "benches" / "codes_top.inc").write_text(random_codes("codes_top.inc", 2, 40, 13304))
+    # after three comparisons of 136 calibration cycles from 144 ns and 8 cycles of settling
+    (HERE.parent / "benches" / "codes_top.inc").write_text(random_codes("codes_top.inc", 2, 40, 13560))

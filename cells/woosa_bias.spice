@@ -1,5 +1,3 @@
-* woosa_bias: wide-swing cascode bias of the unit sources
-
 .subckt woosa_bias vdd vss vb vc
 
 * mirror input, fed at vb by the 20 uA reference

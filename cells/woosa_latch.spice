@@ -1,5 +1,3 @@
-* woosa_latch: retiming flip-flop and switch driver of one cell
-
 .subckt woosa_latch vdd vss clk d qp qn
 xff clk d vss vss vdd vdd q qb sky130_fd_sc_hd__dfxbp_1
 

@@ -25,6 +25,9 @@ module woosa_search #(
     localparam logic [7:0] PHASE2     = 8'd68;
     localparam logic [7:0] STROBE     = 8'd132;
     localparam logic [7:0] LAST_CYCLE = 8'd135;
+    // The last selected source's drain collapsed while its position was searched, and recharging
+    // it takes about 100 ns, so conversion resumes only after these cycles.
+    localparam logic [7:0] SETTLE_CYCLES = 8'd8;
     localparam logic [5:0] REFERENCE  = 6'd54;
     localparam logic [53:0] SEL_RESET = {9{6'b000001}};
 
@@ -43,6 +46,7 @@ module woosa_search #(
     // state
     logic       start_sampled, start_last;
     logic       running;
+    logic       settling;
     logic       tournament;
     logic       use_above;
     logic [3:0] position;
@@ -51,7 +55,7 @@ module woosa_search #(
     logic [5:0] above;
     logic [7:0] count;
 
-    logic        running_next, tournament_next, use_above_next, done_next;
+    logic        running_next, settling_next, tournament_next, use_above_next, done_next;
     logic [3:0]  position_next;
     logic [2:0]  candidate_next, best_next;
     logic [5:0]  above_next;
@@ -69,6 +73,7 @@ module woosa_search #(
     // search sequence
     always_comb begin
         running_next    = running;
+        settling_next   = settling;
         tournament_next = tournament;
         use_above_next  = use_above;
         position_next   = position;
@@ -85,7 +90,15 @@ module woosa_search #(
         later_positions   = 9'b0;
         position_finished = 1'b0;
 
-        if (!running) begin
+        if (settling) begin
+            if (count == SETTLE_CYCLES - 8'd1) begin
+                settling_next = 1'b0;
+                done_next     = 1'b1;
+                count_next    = 8'd0;
+            end else begin
+                count_next = count + 8'd1;
+            end
+        end else if (!running) begin
             if (start_sampled && !start_last) begin
                 done_next = !ANY_SEARCHED;
                 if (ANY_SEARCHED) begin
@@ -141,8 +154,8 @@ module woosa_search #(
                     above_next      = 6'b0;
                     sel_next[position_next * 6 +: 6] = 6'b0;
                 end else begin
-                    running_next = 1'b0;
-                    done_next    = 1'b1;
+                    running_next  = 1'b0;
+                    settling_next = 1'b1;
                 end
             end
         end
@@ -178,6 +191,7 @@ module woosa_search #(
             start_sampled <= 1'b0;
             start_last    <= 1'b0;
             running       <= 1'b0;
+            settling      <= 1'b0;
             tournament    <= 1'b0;
             use_above     <= 1'b0;
             position      <= 4'd0;
@@ -199,6 +213,7 @@ module woosa_search #(
             start_sampled <= cal_start;
             start_last    <= start_sampled;
             running       <= running_next;
+            settling      <= settling_next;
             tournament    <= tournament_next;
             use_above     <= use_above_next;
             position      <= position_next;
@@ -209,7 +224,7 @@ module woosa_search #(
             sel           <= sel_next;
             cal_a         <= cal_a_next;
             cal_b         <= cal_b_next;
-            clk_en        <= !running_next;
+            clk_en        <= !(running_next || settling_next);
             int_en        <= phase1_next || phase2_next;
             int_rst       <= running_next && count_next < RESET_END;
             // held through the decision, so that the capacitors do not meet the other line

@@ -65,17 +65,23 @@ module search_monitor (
         cmp_out = 1'bx;
     end
 
-    // cycle by cycle check
+    // cycle by cycle check; conversion stays stopped for 8 cycles after the last comparison
+    localparam int SETTLE_CYCLES = 8;
+    int idle_cycles = 1000;
+
     always @(negedge cal_clk) begin
         if (!rst_n) begin
             cycle = -1;
+            idle_cycles = 1000;
         end else begin
             if (cycle >= 0 && cycle < 135)
                 cycle++;
             else if (int_rst)
                 cycle = 0;
-            else
+            else begin
+                idle_cycles = cycle == 135 ? 1 : idle_cycles < 1000 ? idle_cycles + 1 : idle_cycles;
                 cycle = -1;
+            end
 
             if (cycle == 0) begin
                 x = onehot_index(cal_a);
@@ -100,9 +106,10 @@ module search_monitor (
             end
 
             if (cycle < 0) begin
-                if ({clk_en, int_en, int_rst, int_swap, int_chop, cmp_clk} !== 6'b100000
+                if ({clk_en, int_en, int_rst, int_swap, int_chop, cmp_clk}
+                        !== {idle_cycles > SETTLE_CYCLES, 5'b0}
                     || cal_a !== 55'b0 || cal_b !== 55'b0)
-                    fail("idle outputs wrong");
+                    fail($sformatf("idle outputs wrong %0d cycles after the last comparison", idle_cycles));
             end else if (x >= 0 && y >= 0) begin
                 logic [54:0] line_a, line_b;
                 logic        chop;
