@@ -217,14 +217,17 @@ def decision_right(i_x, i_y, decision, tol=20e-9):
     return bool(decision) == (i_x > i_y)
 
 
-def outcomes(a, b, tol):
-    # True means a is decided above b
-    if abs(a - b) < tol:
+def outcomes(difference, tol):
+    # True means the first source is decided above the second
+    if abs(difference) < tol:
         return (True, False)
-    return (a > b,)
+    return (difference > 0,)
 
 
-def acceptable_selections(currents, candidates, reference, tol=20e-9):
+def acceptable_selections(currents, candidates, reference, tol=20e-9, difference=None):
+    """Candidates that the search rule can pick under some resolution of every comparison closer than tol.
+    difference(a, b) gives i_a - i_b where the currents were not measured at one time; by default it is taken
+    from currents."""
     if not isinstance(currents, dict) or not currents:
         raise ValueError("currents must be a non-empty dict")
     currents = {key: finite_number(f"current {key}", value) for key, value in currents.items()}
@@ -239,11 +242,14 @@ def acceptable_selections(currents, candidates, reference, tol=20e-9):
     tol = finite_number("tol", tol)
     if tol < 0:
         raise ValueError(f"tol must not be negative, got {tol}")
+    if difference is None:
+        def difference(a, b):
+            return currents[a] - currents[b]
 
     # every resolution of the ties against the reference
     classifications = [()]
     for candidate in candidates:
-        options = outcomes(currents[candidate], currents[reference], tol)
+        options = outcomes(finite_number("difference", difference(candidate, reference)), tol)
         classifications = [known + (option,) for known in classifications for option in options]
 
     picks = set()
@@ -255,13 +261,32 @@ def acceptable_selections(currents, candidates, reference, tol=20e-9):
             reached = set()
             for kept in best:
                 if above:
-                    decisions = outcomes(currents[kept], currents[candidate], tol)
+                    decisions = outcomes(finite_number("difference", difference(kept, candidate)), tol)
                 else:
-                    decisions = outcomes(currents[candidate], currents[kept], tol)
+                    decisions = outcomes(finite_number("difference", difference(candidate, kept)), tol)
                 reached.update(candidate if replace else kept for replace in decisions)
             best = reached
         picks |= best
     return picks
+
+
+def measured_differences(found, reference):
+    """i_a - i_b from the comparisons, each taken within one comparison, because the bias drifts between them.
+    A pair never compared is taken through the reference, which every candidate met."""
+    pairs = {}
+    for c in found:
+        pairs.setdefault((c["x"], c["y"]), []).append(c["i_x"] - c["i_y"])
+        pairs.setdefault((c["y"], c["x"]), []).append(c["i_y"] - c["i_x"])
+    pairs = {pair: float(np.mean(values)) for pair, values in pairs.items()}
+
+    def difference(a, b):
+        if (a, b) in pairs:
+            return pairs[(a, b)]
+        if (a, reference) in pairs and (b, reference) in pairs:
+            return pairs[(a, reference)] - pairs[(b, reference)]
+        raise ValueError(f"sources {a} and {b} were never measured against each other or the reference")
+
+    return difference
 
 
 def code_errors(codes, i_pos, i_neg, cells, tol=2e-6):
@@ -346,7 +371,9 @@ def settle_command(args):
     if level is None:
         level = finite_number("SIGNOFF_VDD", os.environ.get("SIGNOFF_VDD")) / 2
     scale = next(iter(vectors.values()))
-    steps = step_settling(scale, vectors[args.clock], vectors[args.output], args.tol, level)
+    # the operating point leaves the flip-flops in any state, so steps before the known code are not judged
+    steps = [step for step in step_settling(scale, vectors[args.clock], vectors[args.output], args.tol, level)
+             if step[0] > args.after]
 
     # the row covers both directions, so a record without one of them is broken
     up = [settle for _, settle, step in steps if step > 0]
@@ -404,7 +431,9 @@ def top_command(args):
     if done.size == 0 or len(selected) != 1 or untested:
         wrong_selection = 1
     else:
-        wrong_selection = int(selected[0] not in acceptable_selections(currents, list(args.candidates), args.reference))
+        picks = acceptable_selections(currents, list(args.candidates), args.reference,
+                                      difference=measured_differences(found, args.reference))
+        wrong_selection = int(selected[0] not in picks)
 
     # codes against the sum of their cells
     cells = []
@@ -459,6 +488,7 @@ def main(argv=None):
     settle.add_argument("--output", default="idiff")
     settle.add_argument("--tol", type=float, default=0.6e-6, help="band in the output's unit")
     settle.add_argument("--level", type=float, help="clock threshold, default SIGNOFF_VDD / 2")
+    settle.add_argument("--after", type=float, default=0.0, help="judge only clock edges after this time, s")
     settle.set_defaults(run=settle_command)
 
     cm = commands.add_parser("cm", help="full-scale shift over the output common mode")

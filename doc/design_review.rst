@@ -1,0 +1,100 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding
+below was worked as a failing case, the plan was changed, and no requirement was eased. The last column names
+the test or run that covers the fix. Where that part is not built yet, it names the row or bench that will
+cover it, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The load pair stayed with the lines while the capacitors and sources swapped, so about 0.12 of the
+       load mismatch remained and a candidate 20 nA below the reference was decided as above.
+     - high
+     - The load pair is chopped every 4 cycles of ``cal_clk``, 16 times a phase and in the same state at each
+       phase boundary. The chopper sits between the load devices and their cascodes, which stay with the
+       lines, so the line swap cancels the cascodes' own mismatch.
+     - Bench ``cal`` (row cal_decision), which prints the phase-1 differential and the margin. Stress deck
+       ``tests/cases/cal_stress.sp`` (600 nA beside one load), run by ``make stress`` and recorded in
+       ``doc/stress.rst``.
+   * - 2
+     - Unit sources of 8 um2 gave a unit sigma near 0.9 % and a 99th-percentile SQNR loss near 19 dB.
+     - high
+     - Unit source of W = 40 um, L = 20 um (800 um2) at about 0.25 V overdrive.
+     - ``model/estimate.py`` (numpy estimate over 1000 draws). Rows sqnr_loss, cell_error_before and
+       cell_error_after, whose model bench is pending.
+   * - 3
+     - At 85 C the headroom stack was 29 to 151 mV short at vcm 0.8 V, and the output resistance target was
+       the cm_sensitivity limit itself.
+     - high
+     - Headroom budgeted hot, wide cascode (16 um), cascode bias set for 0.12 to 0.18 V above the source's
+       Vdsat, output resistance over 40 Mohm at 0.68 V.
+     - Bench ``cm`` (row cm_sensitivity) at every corner, printing Vds - Vdsat of source and cascode at
+       vcm 0.8 V. The crossing runs outside CI are pending.
+   * - 4
+     - A position has 17 off switches, 15 of them at about 0.85 V with idle lines, so leakage doubles the
+       4 nA limit.
+     - high
+     - Both lines are clamped to vss while ``int_en`` is low, so 7 switches carry the cell voltage.
+     - Bench ``leak`` (row leakage) at fast_hot with the circuit's own clamps.
+   * - 5
+     - ``cmp_out`` was defined by line, and each line carries both sources in a chopped comparison, so every
+       decision could be inverted.
+     - medium
+     - ``cmp_out`` is high when source X sank more current than Y. The comparator reads P and Q, which stay
+       with X and Y.
+     - Bench ``top`` counts every decision that disagrees with the measured currents. Bench ``cal`` runs the
+       candidate as X and then as Y and must give opposite decisions.
+   * - 6
+     - A trim current on a line is cancelled by the chop, so the -20 nA case fails whatever the circuit does.
+     - medium
+     - The trim goes into the candidate's cell node with its select switch on and its steering pair off, so
+       it moves with the candidate.
+     - Bench ``cal`` known answer: the +20 and -20 nA cases have opposite signs. Their separation is printed
+       beside the count. It is 54 mV at the typical corner on the schematic, not the 82 mV of an ideal
+       integrator, because the line capacitance changes sides at the swap and P and Q carry their own
+       parasitics. Both scale the signal only.
+   * - 7
+     - With mismatch on, a bias gain error puts code 15 several uA from 15 units, and ties under 20 nA make
+       the expected selection ambiguous.
+     - medium
+     - Expected currents come from the currents measured in the same run, and a comparison within 20 nA
+       counts as right either way.
+     - ``benches/measure.py top`` with ``tests/test_measure.py``.
+   * - 8
+     - 4 reset, 64 and 64 cycles left 4 of 136 cycles unassigned.
+     - medium
+     - The strobe comes on the edge that ends phase 2, the sources and loads stop there, and the last 4
+       cycles are for the decision.
+     - ``tests/test_search.py`` (the smoke bench counts 4, 64, 64 and 4 cycles and 16 chopper rises, and a
+       copy with a 65-cycle phase must fail). Bench ``top`` runs the RTL's own timing.
+   * - 9
+     - The whole-circuit run stopped ``clk`` during the search, a mode that the interface did not have.
+     - medium
+     - A kit clock gate (``sky130_fd_sc_hd__dlclkp_4``) in the core, enabled by ``clk_en``.
+     - Bench ``top``: the clock runs while the gate closes at the start of the search and while it opens at
+       ``cal_done``, and every code after ``cal_done`` is checked within 2 uA.
+   * - 10
+     - The swap does not chop source flicker, and the noise budget was below the thermal noise alone.
+     - medium
+     - Larger sources, and a budget of 5 mV at 3 sigma from a .noise estimate weighted by the two-phase
+       window.
+     - The .noise estimate of the calibration path is not built yet and is pending.
+   * - 11
+     - A make-before-break line crossing shorts the lines for its overlap.
+     - medium
+     - Break-before-make crossing with a gap of about 1 ns made inside the integrator.
+     - Bench ``cal``, with the integrator's own non-overlap.
+   * - 12
+     - A maximum step of 10 ps forced about 1.4 million points in the whole-circuit run.
+     - medium
+     - The step and the maximum step are set apart, and the calibration clock is an event-driven source.
+     - CI wall time, recorded in the README at each landing.

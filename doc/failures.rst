@@ -1,0 +1,57 @@
+Design failures
+===============
+
+Failures met while the first cut was built, with their cause and fix.
+
+Start-up bench found a false operating point
+--------------------------------------------
+
+The first start-up run stopped at 0.7 us with "timestep too small". The operating point at t = 0 had put the
+bias line at 167 V, because the bench's 20 uA reference drove a bias whose supply was still at 0 V and whose
+only path was gmin. The reference now ramps with the supply, as a real reference does.
+
+Whole-circuit run lost its logic
+--------------------------------
+
+The first whole-circuit runs printed "This VVP simulation has already run and can not be reused". The Icarus
+run behind d_cosim serves one analysis only, and an operating point taken before the transient had used it, so
+the transient ran with every logic output unknown. The top bench now runs a single transient and measures the
+power-up currents at the end of reset.
+
+Whole-circuit run was too slow
+------------------------------
+
+With a free-running 250 MHz clock and an analog 31.25 MHz calibration clock, the whole-circuit run reached
+only 350 ns in 4 minutes. Every corner of a pulse source is a breakpoint, and a 4 ns maximum step was then
+limited by breakpoints, not by the circuit. The calibration clock, which drives only the event-driven search
+logic, is now a digital oscillator. The conversion clock runs in three windows: through reset and the start
+of the search, and around both times at which ``cal_done`` can rise. The clock gate is closed between them,
+so the latches see the same clock either way.
+
+First codes after the search were 1.5 uA off
+--------------------------------------------
+
+Just after ``cal_done``, the negative output carried 1.5 uA more than its cells, decaying over about 100 ns.
+The candidate selected last had its drain collapsed while its position was searched, and the drain of its
+large source device recharged through the cascode from the output. The search logic now keeps ``clk_en`` low
+for 8 more cycles (256 ns) after the last selection before it raises ``cal_done``.
+
+Chopper at P and Q lost a third of the signal
+---------------------------------------------
+
+The first integrator chopped the loads at P and Q. Every chopper transition carried the switch and drain
+capacitance across the differential, which lost about 35 % of the signal in each phase. The chopper now sits
+between the load devices and their cascodes, at about 1.4 V, and the cascodes stay with the lines.
+
+Switches did not conduct at the slow cold corner
+------------------------------------------------
+
+At ss, 1.71 V and -40 C, an nfet switch at 0.9 V has about 48 kohm at W = 4 um, and a pfet switch is worse.
+The common-mode target is now set one switch Vgs below vdd by a replica nfet follower biased from vb. It lies
+between 0.78 V (slow cold) and 1.10 V (fast hot).
+
+Comparator offset followed the stored state
+-------------------------------------------
+
+With the SR latch's NAND gates driven directly by the StrongARM outputs, the input offset moved by several
+millivolts with the state the latch held. Inverters now buffer the StrongARM outputs.
