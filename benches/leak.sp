@@ -34,9 +34,9 @@ rd15 code_off d15 500
 
 * candidate 24 is selected: its two calibration switches and the five other select switches see the cell voltage
 .control
-save c8 line_a line_b @m.xdut.xarray.xs25.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xs26.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xs27.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xs28.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xs29.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xa24.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xb24.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xa25.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xb25.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xa26.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xb26.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xa27.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xb27.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xa28.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xb28.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xa29.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xb29.msky130_fd_pr__nfet_01v8[id]
+save xdut.c8 xdut.line_a xdut.line_b @m.xdut.xarray.xs25.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xs26.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xs27.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xs28.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xs29.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xa24.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xb24.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xa25.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xb25.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xa26.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xb26.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xa27.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xb27.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xa28.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xb28.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xa29.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xb29.msky130_fd_pr__nfet_01v8[id]
 tran 20p 14n 0 100p
 let off = 1e9 * (0  + abs(@m.xdut.xarray.xs25.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xarray.xs26.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xarray.xs27.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xarray.xs28.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xarray.xs29.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xarray.xa24.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xarray.xb24.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xarray.xa25.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xarray.xb25.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xarray.xa26.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xarray.xb26.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xarray.xa27.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xarray.xb27.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xarray.xa28.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xarray.xb28.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xarray.xa29.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xarray.xb29.msky130_fd_pr__nfet_01v8[id]))
 meas tran off_na find off at=13.9n
-meas tran cell_v find v(c8) at=13.9n
+meas tran cell_v find v(xdut.c8) at=13.9n
 .endc

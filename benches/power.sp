@@ -21,9 +21,8 @@ let supply = -v(vdd) * i(vsup)
 let outputs = -v(outp) * i(vcmp) - v(outn) * i(vcmn)
 meas tran supply_w avg supply from=10n to=170n
 meas tran outputs_w avg outputs from=10n to=170n
-let total_mw = (supply_w + outputs_w) * 1e3
+let mw = (supply_w + outputs_w) * 1e3
 let supply_mw = supply_w * 1e3
 let outputs_mw = outputs_w * 1e3
-print supply_mw outputs_mw
-meas tran mw find total_mw at=169n
+print supply_mw outputs_mw mw
 .endc

@@ -42,8 +42,12 @@ let unit_error = abs(unit / unit_final - 1)
 let cm_error = abs(cm - cm_final)
 meas tran t_unit when unit_error=0.01 cross=last
 meas tran t_cm when cm_error=0.01 cross=last
-let t_settle_us = (max(t_unit, t_cm) - 1u) * 1e6
+let t_unit_us = (t_unit - 1u) * 1e6
+let t_cm_us = (t_cm - 1u) * 1e6
+let t_settle_us = t_unit_us
+if t_cm_us > t_unit_us
+  let t_settle_us = t_cm_us
+end
 let unit_final_ua = unit_final * 1e6
-print unit_final_ua cm_final
-meas tran t_settle_us find t_settle_us at=39.9u
+print unit_final_ua cm_final t_unit_us t_cm_us t_settle_us
 .endc
