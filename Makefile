@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/woosa.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
 GENERATED := cells/woosa_array.spice cells/woosa_core.spice benches/core.inc benches/array.inc \
@@ -25,7 +26,7 @@ sim: build
 
 test: build
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

@@ -47,7 +47,8 @@ save vdd xdut.p xdut.q clk cal_done cmp_clk cmp_out cala24 cala25 cala54 calb24 
 + @m.xdut.xarray.xu54.xm1.msky130_fd_pr__nfet_01v8[id]
 tran 1n 13730n 0 4n
 
-* power-up: every source that conducts in reset, before the search starts
+* power-up: every source that conducts in reset, before the search starts. An unselected candidate's drain
+* has collapsed and carries nothing, so the sources under test are measured within their own comparisons.
 meas tran powerup_cell1 avg @m.xdut.xarray.xo1.xm1.msky130_fd_pr__nfet_01v8[id] from=100n to=140n
 meas tran powerup_cell2 avg @m.xdut.xarray.xo2.xm1.msky130_fd_pr__nfet_01v8[id] from=100n to=140n
 meas tran powerup_cell3 avg @m.xdut.xarray.xo3.xm1.msky130_fd_pr__nfet_01v8[id] from=100n to=140n

@@ -59,8 +59,8 @@ cover it, and the item stands in ``signoff/pending``.
      - The trim goes into the candidate's cell node with its select switch on and its steering pair off, so
        it moves with the candidate.
      - Bench ``cal`` known answer: the +20 and -20 nA cases have opposite signs. Their separation is printed
-       beside the count. It is 54 mV at the typical corner on the schematic, not the 82 mV of an ideal
-       integrator, because the line capacitance changes sides at the swap and P and Q carry their own
+       beside the count. In ``signoff run`` on the schematic it is 49 to 59 mV over the three corners, not the
+       82 mV of an ideal integrator, because the line capacitance changes sides at the swap and P and Q carry their own
        parasitics. Both scale the signal only.
    * - 7
      - With mismatch on, a bias gain error puts code 15 several uA from 15 units, and ties under 20 nA make

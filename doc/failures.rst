@@ -55,3 +55,15 @@ Comparator offset followed the stored state
 
 With the SR latch's NAND gates driven directly by the StrongARM outputs, the input offset moved by several
 millivolts with the state the latch held. Inverters now buffer the StrongARM outputs.
+
+Unit currents drifted during the whole-circuit run
+--------------------------------------------------
+
+In the whole-circuit run at the typical corner, every unit current rose to about 22 uA within 50 ns of the
+start and fell to 19.8 uA by the end, against 20.0 uA in the settling bench. When a candidate's drain collapses
+or recovers, its 800 um2 source moves between saturation and triode, and its channel charge, about 0.5 pC, is
+taken from or returned to the bias line, which carries about 280 pF and recovers with a time constant of a few
+microseconds. At power-up all 45 unselected drains collapse at once. Both sources of a comparison share the line,
+so the decisions are not disturbed, but currents measured in different comparisons can no longer be compared.
+The top bench's check now takes each difference within one comparison. The circuit itself does not yet bound
+the disturbance or its recovery, and the item stands in ``signoff/pending``.

@@ -379,6 +379,14 @@ def test_command_settle_needs_both_directions(tmp_path):
     assert measure.main(["settle", str(tmp_path / "rise.txt"), "--tol", "1e-3", "--level", "0.9"]) == 1
 
 
+def test_command_settle_judges_only_edges_after(tmp_path):
+    # the rising step of the record lies before 25 ns, so only the falling one is left to judge
+    arguments = ["settle", str(CASES / "measure_step.txt"), "--clock", "v(clk)", "--output", "v(out)",
+                 "--tol", "1e-3", "--level", "0.9"]
+    assert measure.main(arguments) == 0
+    assert measure.main(arguments + ["--after", "25e-9"]) == 1
+
+
 def test_command_cm(capsys):
     assert measure.main(["cm", str(CASES / "measure_cm.log")]) == 0
     assert measure.parse_figures(capsys.readouterr().out)["fs_shift_pct"] == pytest.approx(0.03, rel=1e-4)

@@ -33,7 +33,26 @@ Figures from `signoff run signoff/woosa.toml` on the schematic, with junction ar
 Nothing is drawn yet, so no figure comes from an extracted layout. Rows still open are listed in
 `signoff/pending`; only the verdict SIGNOFF PASS signs the design off.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Worst corner | Made by |
+|---|---|---|---|---|
+| function_typical | 0 errors | 0 in 2 samples | typical | signoff run |
+| function | 0 errors | 0 in 6 samples | every corner | signoff run |
+| cal_decision | 0 wrong | 0 in 30 samples, smallest margin 22.9 mV | slow_cold | signoff run |
+| settling | 3 ns | 2.70 ns | slow_cold | signoff run |
+| cm_sensitivity | 0.05 % | 0.0067 % | fast_hot | signoff run |
+| leakage | 4 nA | 0.28 nA | fast_hot | signoff run |
+| power | 3.5 mW | 0.51 mW | typical | signoff run |
+| cmfb_stability | at least 60 deg | 77.7 deg | fast_hot | signoff run |
+| startup | 20 us | 19.4 us | fast_hot | signoff run |
+| sqnr_loss, model_agreement | 4 dB, 150 nA | not measured, model and fit benches pending | | |
+| logic_bench, logic_reset, flow rows | 0, 0, slack 0 | not measured, pending | | |
+
+The whole `signoff run` that made these figures took 1294 s on 8 cores. It ended SIGNOFF FAIL on five
+pending rows of printed-only rows, under which nothing failed. Those rows have since moved to a project key,
+and CI_RESULT. The calibration margin is the smallest |Q - P| at the strobe over the four cases of a sample. The
++20 and -20 nA cases lie 49 to 59 mV apart (slow_cold to fast_hot), not the 82 mV of an ideal integrator, because the line capacitance changes sides at
+the swap and P and Q carry their own parasitics. Start-up, at 19.4 us, has little margin: the bias line carries
+about 280 pF, charged by the 20 uA reference.
 
 ## Use
 
