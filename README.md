@@ -47,9 +47,8 @@ Nothing is drawn yet, so no figure comes from an extracted layout. Rows still op
 | sqnr_loss, model_agreement | 4 dB, 150 nA | not measured, model and fit benches pending | | |
 | logic_bench, logic_reset, flow rows | 0, 0, slack 0 | not measured, pending | | |
 
-The whole `signoff run` that made these figures took 1294 s on 8 cores. It ended SIGNOFF FAIL on five
-pending rows of printed-only rows, under which nothing failed. Those rows have since moved to a project key,
-and CI_RESULT. The calibration margin is the smallest |Q - P| at the strobe over the four cases of a sample. The
+These figures come from `.ci/run` on a clean clone with 8 cores, which took 1161 s in all (1132 s of them in
+`signoff run`) and ended SIGNOFF OPEN, every failed row standing in `signoff/pending`. The calibration margin is the smallest |Q - P| at the strobe over the four cases of a sample. The
 +20 and -20 nA cases lie 49 to 59 mV apart (slow_cold to fast_hot), not the 82 mV of an ideal integrator, because the line capacitance changes sides at
 the swap and P and Q carry their own parasitics. Start-up, at 19.4 us, has little margin: the bias line carries
 about 280 pF, charged by the 20 uA reference.
