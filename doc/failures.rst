@@ -6,7 +6,7 @@ Failures met while the first cut was built, with their cause and fix.
 Start-up bench found a false operating point
 --------------------------------------------
 
-The first start-up run stopped at 0.7 us with "timestep too small". The operating point at t = 0 had put the
+The first start-up run (by hand, typical corner) stopped at 0.7 us with "timestep too small". The operating point at t = 0 had put the
 bias line at 167 V, because the bench's 20 uA reference drove a bias whose supply was still at 0 V and whose
 only path was gmin. The reference now ramps with the supply, as a real reference does.
 
@@ -22,7 +22,8 @@ Whole-circuit run was too slow
 ------------------------------
 
 With a free-running 250 MHz clock and an analog 31.25 MHz calibration clock, the whole-circuit run reached
-only 350 ns in 4 minutes. Every corner of a pulse source is a breakpoint, and a 4 ns maximum step was then
+only 350 ns in 4 minutes (a run of the top bench by hand at the typical corner, with resistive stand-ins for
+the integrator and comparator, which were not built yet). Every corner of a pulse source is a breakpoint, and a 4 ns maximum step was then
 limited by breakpoints, not by the circuit. The calibration clock, which drives only the event-driven search
 logic, is now a digital oscillator. The conversion clock runs in three windows: through reset and the start
 of the search, and around both times at which ``cal_done`` can rise. The clock gate is closed between them,
@@ -31,7 +32,8 @@ so the latches see the same clock either way.
 First codes after the search were 1.5 uA off
 --------------------------------------------
 
-Just after ``cal_done``, the negative output carried 1.5 uA more than its cells, decaying over about 100 ns.
+Just after ``cal_done``, the negative output carried 1.5 uA more than its cells, decaying over about 100 ns
+(the same run by hand of the top bench with stand-ins).
 The candidate selected last had its drain collapsed while its position was searched, and the drain of its
 large source device recharged through the cascode from the output. The search logic now keeps ``clk_en`` low
 for 8 more cycles (256 ns) after the last selection before it raises ``cal_done``.
@@ -59,7 +61,7 @@ millivolts with the state the latch held. Inverters now buffer the StrongARM out
 Unit currents drifted during the whole-circuit run
 --------------------------------------------------
 
-In the whole-circuit run at the typical corner, every unit current rose to about 22 uA within 50 ns of the
+In ``signoff sim signoff/woosa.toml top --corner typical``, every unit current rose to about 22 uA within 50 ns of the
 start and fell to 19.8 uA by the end, against 20.0 uA in the settling bench. When a candidate's drain collapses
 or recovers, its 800 um2 source moves between saturation and triode, and its channel charge, about 0.5 pC, is
 taken from or returned to the bias line, which carries about 280 pF and recovers with a time constant of a few
