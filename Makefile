@@ -7,7 +7,7 @@ GENERATED := cells/woosa_array.spice cells/woosa_core.spice benches/core.inc ben
              benches/ties_conversion.inc benches/ties_startup.inc benches/ties_cal.inc \
              benches/codes_random.inc benches/codes_top.inc
 
-.PHONY: all build netlists sim test pytest signoff stress clean
+.PHONY: all build netlists sim test pytest stress clean
 
 all: sim
 

@@ -110,7 +110,7 @@ foreach x 1 0
   end
 end
 
-* the +20 and -20 nA results of one role lie about 82 mV apart, with opposite signs
+* separation of the +20 and -20 nA results of each role, which must have opposite signs
 let separation_x_mv = $strobe1 - $strobe2
 let separation_y_mv = $strobe4 - $strobe3
 compose margins values $margin1 $margin2 $margin3 $margin4

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes the netlists whose port lists and instances are too regular to type: cells/woosa_array.spice,
-cells/woosa_core.spice, and the testbench includes benches/core.inc, benches/array.inc, benches/ties_*.inc and benches/codes_random.inc."""
+cells/woosa_core.spice, and the testbench includes benches/core.inc, benches/array.inc, benches/ties_*.inc,
+benches/codes_random.inc and benches/codes_top.inc."""
 
 import pathlib
 import random
@@ -94,7 +95,7 @@ def core():
 
     lines.append("* bias and array; the iref pin is the bias line vb")
     lines.append("xbias vdd vss iref vc woosa_bias")
-    lines.append(wrap(["xarray", *["iref" if port == "vb" else port for port in array_ports()], "woosa_array"]))
+    lines.append(array_line())
     lines.append("")
 
     lines.append("* conversion clock gate")
@@ -124,17 +125,22 @@ def core_instance():
     return BANNER.format(name="core.inc") + wrap(["xdut", *core_ports(), "woosa_core"]) + "\n"
 
 
+def array_line():
+    """The array instance, its vb port on the iref net."""
+    return wrap(["xarray", *["iref" if port == "vb" else port for port in array_ports()], "woosa_array"])
+
+
 def array_instance():
-    return BANNER.format(name="array.inc") + wrap(["xarray", *["iref" if port == "vb" else port for port in array_ports()], "woosa_array"]) + "\n"
+    return BANNER.format(name="array.inc") + array_line() + "\n"
 
 
 def control_ports():
     return core_ports()[core_ports().index("sel0"):core_ports().index("cmp_out")]
 
 
-def ties(high, driven=()):
+def ties(name, high, driven=()):
     """Holds every control input that the bench does not drive at a logic level through a driver's 1 kohm."""
-    lines = [BANNER.format(name="a ties include")]
+    lines = [BANNER.format(name=name)]
     for port in control_ports():
         if port not in driven:
             lines.append(f"rtie_{port} {port} {'vdd' if port in high else 'vss'} 1k")
@@ -172,7 +178,7 @@ if __name__ == "__main__":
     (HERE.parent / "benches" / "core.inc").write_text(core_instance())
     (HERE.parent / "benches" / "array.inc").write_text(array_instance())
     for name, (high, driven) in TIES.items():
-        (HERE.parent / "benches" / f"ties_{name}.inc").write_text(ties(high, driven).replace("a ties include", f"ties_{name}.inc"))
+        (HERE.parent / "benches" / f"ties_{name}.inc").write_text(ties(f"ties_{name}.inc", high, driven))
     (HERE.parent / "benches" / "codes_random.inc").write_text(random_codes("codes_random.inc", 1, 40, 8))
     # after three comparisons of 136 calibration cycles from 144 ns and 8 cycles of settling
     (HERE.parent / "benches" / "codes_top.inc").write_text(random_codes("codes_top.inc", 2, 40, 13560))
