@@ -97,3 +97,66 @@ def selected_cells(array, decision_sigma=0.0, rng=None, offset=None):
 
 def unselected_cells(array):
     return cells(array, np.zeros((len(array.reference), POSITIONS), dtype=int))
+
+
+def loaded_levels(cells, conductance, load_ohm):
+    """Levels of the loaded DAC. Each on cell sinks its current at vcm plus conductance times the output's
+    move, and the output moves by load_ohm times its own current, so I_p(n) = S_p(n) / (1 + n g R)."""
+    cells = np.atleast_2d(np.asarray(cells, dtype=float))
+    conductance = np.broadcast_to(np.asarray(conductance, dtype=float), (len(cells),))
+    if cells.ndim != 2 or cells.shape[1] != CELLS or not np.all(np.isfinite(cells)):
+        raise ValueError(f"cells must be finite with shape (draws, {CELLS}), got {cells.shape}")
+    if not (np.all(np.isfinite(conductance)) and np.all(conductance >= 0) and np.isfinite(load_ohm)
+            and load_ohm >= 0):
+        raise ValueError(f"bad conductance {conductance} or load {load_ohm}")
+
+    n = np.arange(CELLS + 1)
+    on = np.concatenate([np.zeros((len(cells), 1)), np.cumsum(cells, axis=1)], axis=1)
+    off = on[:, -1:] - on
+    # cells are in units, the conductance in siemens a cell
+    g_r = conductance[:, None] * load_ohm
+    positive = on / (1 + n * g_r)
+    negative = off / (1 + (CELLS - n) * g_r)
+    return (positive - negative) / CELLS
+
+
+@dataclass
+class Dynamics:
+    """What the loop sees each clock period beside the settled level, in level units and one value a draw:
+    the error charge that a switching cell leaves (up and down), the units' own current noise, and the bias
+    line's noise, which scales every unit alike. Noise is white at its in-band density, one sample a period."""
+
+    glitch_up: np.ndarray
+    glitch_down: np.ndarray
+    level_noise: np.ndarray
+    gain_noise: np.ndarray
+    seed: int = 11
+
+    def check(self, draws):
+        for name in ("glitch_up", "glitch_down", "level_noise", "gain_noise"):
+            value = np.broadcast_to(np.asarray(getattr(self, name), dtype=float), (draws,))
+            if not np.all(np.isfinite(value)) or (name.endswith("noise") and np.any(value < 0)):
+                raise ValueError(f"bad {name}: {value}")
+            setattr(self, name, value)
+
+    def feedback(self, settled, n, previous, rng):
+        step = n - previous
+        value = settled + self.glitch_up * np.maximum(step, 0) + self.glitch_down * np.maximum(-step, 0)
+        value = value * (1 + self.gain_noise * rng.standard_normal(len(value)))
+        return value + self.level_noise * rng.standard_normal(len(value))
+
+
+def dynamics_from_circuit(unit_amps, glitch_up_c, glitch_down_c, unit_noise_density, gain_noise_density,
+                          fs, seed=11):
+    """Level units from the circuit's figures: charge in coulombs a switched cell, one unit's current noise in
+    A/rtHz and the bias line's gain noise in 1/rtHz. A level of 1 is a differential current of 15 units."""
+    period = 1 / fs
+    full = CELLS * unit_amps
+    return Dynamics(
+        glitch_up=np.asarray(glitch_up_c / period / full),
+        glitch_down=np.asarray(glitch_down_c / period / full),
+        # 15 independent units, each white with a one-sided density, averaged over one period
+        level_noise=np.asarray(np.sqrt(CELLS * unit_noise_density**2 * fs / 2) / full),
+        gain_noise=np.asarray(np.sqrt(gain_noise_density**2 * fs / 2)),
+        seed=seed,
+    )

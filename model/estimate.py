@@ -8,14 +8,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import dac, modulator
-
-# a 20 pA dither adds no error of its own but moves the modulator onto another path
-DITHER = 1e-6
-
-
-def central_spread_pct(cells):
-    central = cells[:, dac.FIRST_CENTRAL : dac.FIRST_CENTRAL + dac.POSITIONS]
-    return 100 * float(np.sqrt(np.mean(np.var(central, axis=1, ddof=1))))
+from model.predict import DITHER, central_spread_pct
 
 
 def ideal_sqnr(draws, seed, points):

@@ -93,10 +93,11 @@ def input_signal(points=POINTS, settling=SETTLING, amplitude_dbfs=AMPLITUDE_DBFS
     return amplitude * np.sin(2 * np.pi * tone_bin(points) / points * k)
 
 
-def simulate(levels, u, zeros=None, poles=None):
+def simulate(levels, u, zeros=None, poles=None, dynamics=None):
     levels = np.atleast_2d(np.asarray(levels, dtype=float))
     if levels.ndim != 2 or levels.shape[1] != LEVELS:
         raise ValueError(f"levels must have shape (draws, {LEVELS}), got {levels.shape}")
+    u = np.asarray(u, dtype=float)
     if not np.all(np.isfinite(levels)) or not np.all(np.isfinite(u)):
         raise ValueError("levels and input must be finite")
     if zeros is None:
@@ -106,14 +107,22 @@ def simulate(levels, u, zeros=None, poles=None):
     draws = len(levels)
     rows = np.arange(draws)
     x = np.zeros((draws, len(b)))
-    codes = np.empty((len(u), draws), dtype=np.intp)
+    codes = np.empty((len(u), draws), dtype=np.int8)
+    previous = np.full(draws, CELLS // 2, dtype=np.intp)
+    if dynamics is not None:
+        dynamics.check(draws)
+        rng = np.random.default_rng(dynamics.seed)
 
     # y[k] = C x[k], n[k] = Q(y[k]), x[k+1] = A x[k] + B (u[k] - dac(n[k]))
     for k, u_k in enumerate(u):
         y = x @ c
         n = np.clip(np.rint((y * CELLS + CELLS) / 2), 0, CELLS).astype(np.intp)
-        x = x @ a.T + np.outer(u_k - levels[rows, n], b)
+        feedback = levels[rows, n]
+        if dynamics is not None:
+            feedback = dynamics.feedback(feedback, n, previous, rng)
+        x = x @ a.T + np.outer(u_k - feedback, b)
         codes[k] = n
+        previous = n
     return codes
 
 
@@ -123,7 +132,17 @@ def spectrum(v, points=POINTS):
         raise ValueError(f"record of {v.shape[0]} samples is shorter than {points}")
     tail = v[-points:]
     window = np.hanning(points + 1)[:-1]
+    if tail.ndim == 1:
+        return np.abs(np.fft.rfft(tail * window)) ** 2
     return np.abs(np.fft.rfft(tail * window[:, None], axis=0)) ** 2
+
+
+def code_spectrum(codes, points=POINTS, chunk=250):
+    """Power spectrum of the converter's output, the ideal level of each code, a few draws at a time."""
+    ideal = ideal_levels()
+    parts = [spectrum(ideal[codes[-points:, start:start + chunk]], points)
+             for start in range(0, codes.shape[1], chunk)]
+    return np.concatenate(parts, axis=1)
 
 
 def in_band_sqnr(power, points=POINTS, osr=OSR, signal_bin=None, signal_half_width=2):
@@ -140,12 +159,40 @@ def in_band_sqnr(power, points=POINTS, osr=OSR, signal_bin=None, signal_half_wid
     return 10 * np.log10(signal_power / noise_power)
 
 
-def sqnr_db(levels, points=POINTS, settling=SETTLING):
-    u = input_signal(points, settling)
-    codes = simulate(levels, u)
+def sqnr_db(levels, points=POINTS, settling=SETTLING, dynamics=None, u=None, ntf=None):
+    if u is None:
+        u = input_signal(points, settling)
+    zeros, poles = ntf if ntf is not None else (None, None)
+    codes = simulate(levels, u, zeros, poles, dynamics)
 
     # the converter's output is the code, so the dac's own errors show up in it
-    return in_band_sqnr(spectrum(ideal_levels()[codes], points), points)
+    return in_band_sqnr(code_spectrum(codes, points), points)
+
+
+TWO_TONE_HZ = (3.5e6, 4.5e6)
+
+
+def two_tone_bins(points=POINTS, fs=FS, tones_hz=TWO_TONE_HZ):
+    return tuple(tone_bin(points, fs, tone) for tone in tones_hz)
+
+
+def two_tone_signal(points=POINTS, settling=SETTLING, amplitude_dbfs=AMPLITUDE_DBFS):
+    """Two equal tones whose peaks add up to the single tone's amplitude."""
+    k = np.arange(points + settling)
+    amplitude = 10 ** (amplitude_dbfs / 20) / 2
+    return sum(amplitude * np.sin(2 * np.pi * bin_ / points * k) for bin_ in two_tone_bins(points))
+
+
+def im3_dbc(power, points=POINTS, half_width=2):
+    """Power of the two third-order products against that of one tone."""
+    first, second = two_tone_bins(points)
+    products = (2 * first - second, 2 * second - first)
+
+    def around(bin_):
+        return power[bin_ - half_width:bin_ + half_width + 1].sum(axis=0)
+
+    tone = (around(first) + around(second)) / 2
+    return 10 * np.log10((around(products[0]) + around(products[1])) / tone)
 
 
 def ideal_sqnr_db(points=POINTS, settling=SETTLING):
