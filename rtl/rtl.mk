@@ -9,7 +9,7 @@ SEARCH_TOP_PARAMETERS := -P "woosa_search_cosim.POSITIONS=9'b000010000" \
                          -P "woosa_search_cosim.CANDIDATES=6'b000011" \
                          -P "woosa_search_cosim.WAIT_CYCLES=32"
 
-.PHONY: rtl
+.PHONY: rtl logic reset-test flow
 
 rtl: build/woosa_search_top.vvp build/woosa_search_full.vvp benches/search_cosim.inc
 
@@ -23,3 +23,13 @@ build/woosa_search_full.vvp: $(SEARCH_SOURCES)
 
 benches/search_cosim.inc: rtl/make_cosim_inc.py
 	$(PYTHON) rtl/make_cosim_inc.py $@
+
+# search logic against its behavioural model, its reset test, and the stock OpenROAD flow
+logic:
+	rtl/tb/run_logic.sh
+
+reset-test:
+	rtl/tb/run_reset.sh
+
+flow:
+	flow/run.sh
