@@ -2,6 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model import static
+
 UNIT_AMPS = 20e-6
 POSITIONS = 9
 CANDIDATES = 6
@@ -114,9 +116,9 @@ def loaded_levels(cells, conductance, load_ohm):
     on = np.concatenate([np.zeros((len(cells), 1)), np.cumsum(cells, axis=1)], axis=1)
     off = on[:, -1:] - on
     # cells are in units, the conductance in siemens a cell
-    g_r = conductance[:, None] * load_ohm
-    positive = on / (1 + n * g_r)
-    negative = off / (1 + (CELLS - n) * g_r)
+    g = conductance[:, None]
+    positive = static.settled(on, n, g, load_ohm)
+    negative = static.settled(off, CELLS - n, g, load_ohm)
     return (positive - negative) / CELLS
 
 
