@@ -35,8 +35,9 @@ First codes after the search were 1.5 uA off
 Just after ``cal_done``, the negative output carried 1.5 uA more than its cells, decaying over about 100 ns
 (the same run by hand of the top bench with stand-ins).
 The candidate selected last had its drain collapsed while its position was searched, and the drain of its
-large source device recharged through the cascode from the output. The search logic now keeps ``clk_en`` low
-for 8 more cycles (256 ns) after the last selection before it raises ``cal_done``.
+large source device recharged through the cascode from the output. The search logic first kept ``clk_en`` low
+for 8 more cycles (256 ns) after the last selection, and keeps it low for 32 cycles (1.02 us) since the unit
+grew and its recovery kicks the bias line, before it raises ``cal_done``.
 
 Chopper at P and Q lost a third of the signal
 ---------------------------------------------
@@ -67,8 +68,8 @@ or recovers, its 800 um2 source moves between saturation and triode, and its cha
 taken from or returned to the bias line, which carries about 280 pF and recovers with a time constant of a few
 microseconds. At power-up all 45 unselected drains collapse at once. Both sources of a comparison share the line,
 so the decisions are not disturbed, but currents measured in different comparisons can no longer be compared.
-The top bench's check now takes each difference within one comparison. The circuit itself does not yet bound
-the disturbance or its recovery, and the item stands in ``signoff/pending``.
+The top bench's check now takes each difference within one comparison. A buffer now drives the bias line, and
+the project row bias_kick bounds its recovery after a drain collapses or recovers.
 
 Whole-circuit check read the line currents with the wrong sign
 --------------------------------------------------------------
