@@ -37,7 +37,11 @@ def measure():
     array = spice_deck.run(BENCHES / "array.sp", "array", ["rout_meg"])
     load = spice_deck.run(BENCHES / "load.sp", "load", ["load_ohm"])
     noise = spice_deck.run(BENCHES / "dac_noise.sp", "dac_noise", ["unit_noise_pa", "bias_noise_ppm"])
-    calibration = spice_deck.run(BENCHES / "cal_noise.sp", "cal_noise", ["mv_per_na", "noise_estimate_3sigma_na"])
+    # With mismatch the integrating phase's operating point has a net current into the capacitors and sits
+    # against a rail, which no comparison reaches in its 4 us, so its .noise estimate is taken on the nominal
+    # models.
+    calibration = spice_deck.run(BENCHES / "cal_noise.sp", "cal_noise", ["mv_per_na", "noise_estimate_3sigma_na"],
+                                 mismatch=False)
     comparator = spice_deck.run(BENCHES / "comparator_offset.sp", "comparator_offset",
                                 ["offset_mean_mv", "offset_sigma_mv"])
     glitch = spice_deck.run(BENCHES / "glitch.sp", "glitch", ["glitch_up_fc", "glitch_down_fc"])

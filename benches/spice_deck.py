@@ -61,12 +61,26 @@ def check_log(text, name):
             raise SimulationError(f"{name}: {line.strip()}")
 
 
-def run(deck, name, expected=(), timeout=1800):
+MISMATCH = re.compile(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)\S+", re.IGNORECASE | re.MULTILINE)
+
+
+def nominal_header(header, folder):
+    """A copy of the corner's header with the mismatch models off."""
+    text = Path(header).read_text()
+    if not MISMATCH.search(text):
+        raise SimulationError(f"{header} sets no MC_MM_SWITCH, so mismatch cannot be turned off")
+    path = Path(folder) / "header_nominal.spice"
+    path.write_text(MISMATCH.sub(r"\g<1>0", text))
+    return path
+
+
+def run(deck, name, expected=(), timeout=1800, mismatch=True):
     """Runs the deck once in the bench's folder and returns its figures; every expected figure must be there
-    and finite."""
+    and finite. mismatch=False runs it on the corner's nominal models."""
     where = environment()
+    header = where["header"] if mismatch else nominal_header(where["header"], where["folder"])
     path = where["folder"] / f"{name}.sp"
-    path.write_text(compose(deck, where["header"], where["netlist"]))
+    path.write_text(compose(deck, header, where["netlist"]))
     log = where["folder"] / f"{name}.log"
     try:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=where["folder"], capture_output=True,

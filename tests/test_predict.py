@@ -173,3 +173,15 @@ def test_deck_keeps_cells_that_the_netlist_lacks(tmp_path):
     assert "woosa_unit.spice" not in text
     assert f".include {tmp_path / 'cells' / 'woosa_core.spice'}" in text
     assert f".include {deck.parent / 'stimulus.inc'}" in text
+
+
+def test_nominal_header_turns_mismatch_off(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    text = spice_deck.nominal_header(header, tmp_path).read_text()
+    assert ".param MC_MM_SWITCH=0" in text and "MC_MM_SWITCH=1" not in text
+    assert ".param MC_PR_SWITCH=0" in text
+
+    header.write_text("* corner\n.temp 27\n")
+    with pytest.raises(spice_deck.SimulationError):
+        spice_deck.nominal_header(header, tmp_path)
