@@ -6,7 +6,7 @@ CORNER ?= typical
 GENERATED := benches/core.inc benches/array.inc benches/array_groups.inc benches/ties_conversion.inc benches/ties_leak.inc benches/ties_startup.inc benches/ties_cal.inc \
              benches/codes_random.inc benches/codes_top.inc benches/unit_sizing.sp
 
-.PHONY: all build netlists sim test pytest stress sizing crossings clean
+.PHONY: all build netlists sim test pytest stress sizing crossings noise-attempts plots clean
 
 all: sim
 
@@ -68,3 +68,18 @@ crossings: build
 	    done; \
 	done
 	cat build/crossings/rows.txt
+
+# unit source designs in the unit's headroom and their SQNR loss in the model, recorded in doc/noise.md; it
+# reads the model bench's runs of the last signoff run
+# (each signoff sim empties its run folder, so every corner's run is kept aside)
+noise-attempts: build
+	rm -rf build/noise_attempts && mkdir -p build/noise_attempts/unit_noise
+	for corner in typical slow_cold fast_hot; do \
+	    signoff sim $(CONFIG) unit_noise --corner $$corner >/dev/null || exit 1; \
+	    cp -r build/signoff/woosa.sim.unit_noise/spec/unit_noise/$$corner build/noise_attempts/unit_noise/ || exit 1; \
+	done
+	$(PYTHON) model/noise_attempts.py build/signoff/woosa/spec build/noise_attempts
+
+# the datasheet's curves, from the last signoff run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/woosa

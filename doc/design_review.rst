@@ -261,3 +261,43 @@ saturated), that the cross-coupled load cannot latch, start-up within 4.3 us, an
        4 us, settled cells over 80 ns with the code held). The settle bench gave the same time with gear
        integration in a scratch run.
      - Benches ``cal``, ``array``, ``leak``, ``top``.
+   * - 29
+     - A cell's switch gates cross earlier in one direction than in the other once the latch and switches
+       carry mismatch, so every transition leaves 0.9 to 3.2 fC (typical, model bench samples) whatever its
+       direction. The error follows the number of transitions, which the signal modulates, and the model
+       puts its loss at 21 to 32 dB at typical.
+     - high
+     - None built. The error needs data-independent switching (a return to zero, or a fourth switch so that
+       every cell switches each period), which changes woosa_steer and woosa_latch and their rows. The model
+       carries each sample's measured charges, and ``doc/noise.md`` records the finding.
+     - Rows sqnr_loss and sqnr_loss_static (model bench, printed unmet).
+   * - 30
+     - The .noise estimate of the calibration path, run with mismatch, starts from an operating point in
+       which the integrating phase's net current holds P or Q against a rail. The flicker fit then fails and
+       the decision noise comes out at 2 to 7 nA sigma instead of about 1.1 nA.
+     - medium
+     - The model bench runs that estimate on the corner's nominal models and says so. The cal_noise rows run
+       without mismatch.
+     - ``tests/test_predict.py`` (the nominal header); model bench runs.
+   * - 31
+     - The first dac_noise deck referred the output noise to a current source between the outputs, which moves
+       I_p - I_n by twice its value, so it gave half of each unit's noise (0.95 pA/rtHz at typical).
+     - high
+     - The deck doubles the referred densities. It now agrees with the unit_noise testbench, which reads one
+       unit's drain current alone, within 0.2 %.
+     - ``doc/noise.md``, benches dac_noise and unit_noise.
+   * - 32
+     - woosa_search samples cal_start in one flip-flop and releases its reset without a synchroniser, so a
+       cal_start or rst_n release that is not synchronous to cal_clk can put a metastable value into the
+       search state.
+     - medium
+     - None in the RTL. The datasheet requires both to be synchronous to cal_clk, as the system's
+       calibration controller provides them. The logic bench drives them so.
+     - Datasheet, Ports. Logic bench.
+   * - 33
+     - A unit source drawn with a short cascode keeps the cm_sensitivity row (0.031 % at 19 Mohm, against
+       0.05 %), so no row would see an output resistance below the plan's 30 Mohm.
+     - medium
+     - The model bench prints the output resistance that it takes from the array's mismatch run, and the
+       project row unit_output_resistance holds it to 30 Mohm.
+     - Row unit_output_resistance; fault short_cascode.

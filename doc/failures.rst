@@ -172,3 +172,19 @@ the central cells then read up to 0.27 % away from their static value at cal_don
 (``signoff sim signoff/woosa.toml top --corner slow_cold``). Each handover of a steering pair carries a spike
 of tens of microamps, and the mean over a window holds a different number of spikes for each cell. The code
 sequence now ends 110 ns before the run does, and the cells are read while the last code is held.
+
+Model bench read half of each unit's noise
+------------------------------------------
+
+The first output noise deck referred v(outp, outn) to a current source between the outputs and divided the
+units' part among the fifteen units. Such a source moves I_p - I_n by twice its current, so the deck gave
+0.95 pA/rtHz a unit at typical. A second testbench that reads one unit's drain current alone gave
+1.89 pA/rtHz. The deck now doubles the referred densities, and both agree.
+
+Calibration noise estimate failed with mismatch
+-----------------------------------------------
+
+Run with the mismatch models, the .noise estimate of the calibration path gave a flicker exponent of -1.2 and
+a decision noise of 7 nA sigma in one sample. Its operating point integrates the net difference of the two
+sources, so P or Q sits against a rail and the transfer to P - Q is no longer that of a comparison. The model
+bench now runs that estimate on the nominal models of its corner.

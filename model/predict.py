@@ -74,11 +74,13 @@ def evaluate(circuit, draws=1000, seed=1, points=modulator.POINTS, ntf=None):
             pick["gain"].append(full.gain_noise + zero if noise else zero)
         return dac.Dynamics(*(np.concatenate(pick[key]) for key in ("up", "down", "level", "gain")), seed=seed)
 
-    # one tone: ideal, selected, selected without noise, unselected, ideal cells with noise
+    # one tone: ideal, selected, selected without noise, unselected, ideal cells with noise, selected with
+    # static errors alone
     tone_levels = np.concatenate([levels(ideal), levels(selected), levels(selected), levels(unselected),
-                                  levels(ideal)])
-    tone_dynamics = dynamics((False, False), (True, True), (True, False), (True, True), (False, True))
-    sqnr = modulator.sqnr_db(tone_levels, points, dynamics=tone_dynamics, ntf=ntf).reshape(5, draws)
+                                  levels(ideal), levels(selected)])
+    tone_dynamics = dynamics((False, False), (True, True), (True, False), (True, True), (False, True),
+                             (False, False))
+    sqnr = modulator.sqnr_db(tone_levels, points, dynamics=tone_dynamics, ntf=ntf).reshape(6, draws)
     reference = np.median(sqnr[0])
     loss = reference - sqnr
 
@@ -100,6 +102,7 @@ def evaluate(circuit, draws=1000, seed=1, points=modulator.POINTS, ntf=None):
         "sqnr_loss_static_p99_db": p99(loss[2]),
         "sqnr_loss_unselected_p99_db": p99(loss[3]),
         "noise_limited_loss_db": float(np.median(loss[4])),
+        "sqnr_loss_cells_p99_db": p99(loss[5]),
         "im3_ideal_dbc": float(im3_reference),
         "im3_loss_db": p99(im3[1]) - im3_reference,
         "im3_loss_unselected_db": p99(im3[2]) - im3_reference,

@@ -73,7 +73,8 @@ crossings of the supply, temperature and passive ranges (`doc/crossings.rst`).
 ## Use
 
 The project needs the `signoff` command, the PDK under `PDK_ROOT`, ngspice 45 with its d_cosim code model,
-Icarus Verilog, Yosys, Magic and Python 3 with numpy, scipy and pytest.
+Icarus Verilog, Yosys, Magic, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and Python 3 with numpy,
+scipy and pytest. `make plots` also needs matplotlib, which CI does not use.
 
 ```
 make            # builds the stimulus, the logic and the array's GDS, then the whole-circuit run at typical
@@ -82,6 +83,11 @@ make layout     # the array's GDS from layout/woosa_array.tcl
 make stress     # calibration with the integrator's load pair 600 nA apart (doc/stress.rst)
 make sizing     # the unit-source sizing record (doc/sizing.md)
 make crossings  # each block's shortest testbench at the crossings (doc/crossings.rst)
+make logic      # the search logic against its behavioural model (doc/logic.md)
+make reset-test # the search logic's reset test in Icarus
+make flow       # the search logic through the stock OpenROAD flow at the slow and fast corners
+make noise-attempts  # unit source designs in the unit's headroom and their SQNR loss (doc/noise.md)
+make plots      # the datasheet's curves from the last signoff run (needs matplotlib)
 ```
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -94,11 +100,12 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 | cells/ | one hand-written SPICE subcircuit a block; woosa_array is built from woosa_candidate, woosa_reference and woosa_unit, and woosa_core wires every block |
 | layout/ | the Magic script that draws woosa_array, its make rules and the plot script of `doc/woosa_array.png` |
 | rtl/ | the search logic, its d_cosim wrapper and the generator of the d_cosim hookup |
-| benches/ | ngspice testbenches, `measure.py` (their measurement code), `stimulus.py` (which writes the instance lines, control ties, code sequences and the sizing deck) and `crossings.toml` |
-| model/ | the Python model of the modulator and the array, and the SQNR estimate |
+| benches/ | ngspice testbenches, `measure.py` (their measurement code), `stimulus.py` (which writes the instance lines, control ties, code sequences and the sizing deck), `crossings.toml`, and the command benches `model_bench.py` and `fit.py`, which run their decks through `spice_deck.py` |
+| model/ | the Python model of the loop: the modulator, the array and its search rule, the DAC's loaded levels, glitch charge and noise (`predict.py`), the static transfer of the fit bench, the sizing estimate and the noise attempts |
+| flow/ | the OpenROAD flow configuration, constraints and script of the search logic |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests; inputs written here are in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design notes, the design review table and the notes on design failures |
+| doc/ | the datasheet and its curves (`plots.py` writes the PNG files from a signoff run), design notes, the design review table and the notes on design failures |
 
 ## Ports of woosa_core
 
