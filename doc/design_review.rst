@@ -3,8 +3,7 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding
 below was worked as a failing case, the plan was changed, and no requirement was eased. The last column names
-the test or run that covers the fix. Where that part is not built yet, it names the row or bench that will
-cover it, and the item stands in ``signoff/pending``.
+the test or run that covers the fix.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +29,7 @@ cover it, and the item stands in ``signoff/pending``.
      - high
      - Unit source of W = 40 um, L = 20 um (800 um2) at about 0.25 V overdrive.
      - ``model/estimate.py`` (numpy estimate over 1000 draws). Rows sqnr_loss, cell_error_before and
-       cell_error_after, whose model bench is pending.
+       cell_error_after of the model bench.
    * - 3
      - At 85 C the headroom stack was 29 to 151 mV short at vcm 0.8 V, and the output resistance target was
        the cm_sensitivity limit itself.
@@ -38,7 +37,7 @@ cover it, and the item stands in ``signoff/pending``.
      - Headroom budgeted hot, wide cascode (16 um), cascode bias set for 0.12 to 0.18 V above the source's
        Vdsat, output resistance over 40 Mohm at 0.68 V.
      - Bench ``cm`` (row cm_sensitivity) at every corner, printing Vds - Vdsat of source and cascode at
-       vcm 0.8 V. The crossing runs outside CI are pending.
+       vcm 0.8 V. The crossing runs outside CI (``doc/crossings.rst``).
    * - 4
      - A position has 17 off switches, 15 of them at about 0.85 V with idle lines, so leakage doubles the
        4 nA limit.
@@ -87,7 +86,7 @@ cover it, and the item stands in ``signoff/pending``.
      - medium
      - Larger sources, and a budget of 5 mV at 3 sigma from a .noise estimate weighted by the two-phase
        window.
-     - The .noise estimate of the calibration path is not built yet and is pending.
+     - Bench ``cal_noise`` (printed rows cal_noise and cal_noise_current), which the model bench also runs.
    * - 11
      - A make-before-break line crossing shorts the lines for its overlap.
      - medium
@@ -165,7 +164,7 @@ finding below was fixed at its cause.
      - The comparator offset is not cancelled by the chop and the swap.
      - low
      - The decision model carries a fixed offset a chip.
-     - ``model/estimate.py`` (1.5 nA sigma). The model bench is pending.
+     - The model bench, from the comparator_offset deck's sixteen copies in each sample.
 
 Second review of the plan
 -------------------------
@@ -227,11 +226,11 @@ saturated), that the cross-coupled load cannot latch, start-up within 4.3 us, an
        an effective overdrive near 2.5 V, which a 1.71 V supply cannot give. The bias buffer's noise is
        common to every unit and scales with the code.
      - high
-     - None in the circuit within the supply. The model bench must carry the units' and the buffer's noise
-       as .noise estimates (the buffer's as noise on the gain), print the noise-limited loss beside the
-       mismatch loss, and take the specification's out-of-reach route for sqnr_loss if analysis and three
-       attempts confirm it. ``doc/sizing.md`` says what the estimate leaves out.
-     - Row sqnr_loss (model bench pending).
+     - None in the circuit within the supply. The model bench carries the units' and the bias's noise as
+       .noise estimates (the bias's as noise on the gain) and prints the noise-limited loss (13.5 to 15.0 dB)
+       beside the loss of the cells alone (1.1 to 1.4 dB). Three source designs in the headroom and the bound
+       of any 20 uA source (8.6 dB and more) confirm it, so sqnr_loss stands as out of reach.
+     - Rows sqnr_loss, noise_limited_loss and sqnr_loss_static (model bench). ``doc/noise.md``.
    * - 25
      - The drawn array's lines carry about 400 fF each, so a 20 nA difference gives about 25 mV at the strobe
        instead of 41 mV. The 5 nA aim is lost, and the comparator's offset budget is worth about 2.3 nA sigma.

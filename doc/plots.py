@@ -38,17 +38,18 @@ def save(figure, name):
 
 def loss_against_sigma(circuit, draws):
     sigmas = np.array([0.02, 0.03, 0.045, 0.06, 0.08, 0.10])
-    with_noise, without_noise, unselected = [], [], []
+    curves = {key: [] for key in ("sqnr_loss_p99_db", "sqnr_loss_static_p99_db", "sqnr_loss_cells_p99_db",
+                                  "sqnr_loss_unselected_p99_db")}
     for sigma in sigmas:
         circuit.unit_sigma = sigma / 100
         result = predict.evaluate(circuit, draws=draws)
-        with_noise.append(result["sqnr_loss_p99_db"])
-        without_noise.append(result["sqnr_loss_static_p99_db"])
-        unselected.append(result["sqnr_loss_unselected_p99_db"])
+        for key, values in curves.items():
+            values.append(result[key])
     figure, axes = small_figure()
-    axes.plot(sigmas, with_noise, "o-", label="selected, with .noise estimate")
-    axes.plot(sigmas, without_noise, "s-", label="selected, no thermal noise")
-    axes.plot(sigmas, unselected, "^-", label="no selection, with noise")
+    axes.plot(sigmas, curves["sqnr_loss_p99_db"], "o-", label="selected, all errors")
+    axes.plot(sigmas, curves["sqnr_loss_static_p99_db"], "s-", label="selected, no thermal noise")
+    axes.plot(sigmas, curves["sqnr_loss_cells_p99_db"], "d-", label="selected, cell errors alone")
+    axes.plot(sigmas, curves["sqnr_loss_unselected_p99_db"], "^-", label="no selection, all errors")
     axes.axhline(4, color="k", lw=0.8, ls="--")
     axes.set_xlabel("unit current sigma (%)")
     axes.set_ylabel("p99 SQNR loss (dB)")
@@ -58,14 +59,15 @@ def loss_against_sigma(circuit, draws):
 
 def loss_against_gain(circuit, draws):
     gains = np.array([2.0, 2.25, 2.5, 2.75, 3.0])
-    with_noise, without_noise = [], []
+    curves = {key: [] for key in ("sqnr_loss_p99_db", "sqnr_loss_static_p99_db", "sqnr_loss_cells_p99_db")}
     for gain in gains:
         result = predict.evaluate(circuit, draws=draws, ntf=modulator.synthesize_ntf(gain=gain))
-        with_noise.append(result["sqnr_loss_p99_db"])
-        without_noise.append(result["sqnr_loss_static_p99_db"])
+        for key, values in curves.items():
+            values.append(result[key])
     figure, axes = small_figure()
-    axes.plot(gains, with_noise, "o-", label="with .noise estimate")
-    axes.plot(gains, without_noise, "s-", label="no thermal noise")
+    axes.plot(gains, curves["sqnr_loss_p99_db"], "o-", label="all errors")
+    axes.plot(gains, curves["sqnr_loss_static_p99_db"], "s-", label="no thermal noise")
+    axes.plot(gains, curves["sqnr_loss_cells_p99_db"], "d-", label="cell errors alone")
     axes.axhline(4, color="k", lw=0.8, ls="--")
     axes.set_xlabel("out-of-band gain of the NTF")
     axes.set_ylabel("p99 SQNR loss (dB)")
@@ -84,7 +86,7 @@ def spectra(circuit):
     power = modulator.code_spectrum(codes)
     sqnr = modulator.in_band_sqnr(power)
 
-    # the draw at the 99th percentile of the loss without selection, and the same chip selected
+    # cell errors alone: the draw at the 99th percentile of the loss without selection, and that chip selected
     draw = int(np.argsort(sqnr[draws:])[draws // 100])
     frequency = np.arange(power.shape[0]) * modulator.FS / modulator.POINTS / 1e6
     reference = power[modulator.tone_bin(), 0]

@@ -185,3 +185,45 @@ def test_nominal_header_turns_mismatch_off(tmp_path):
     header.write_text("* corner\n.temp 27\n")
     with pytest.raises(spice_deck.SimulationError):
         spice_deck.nominal_header(header, tmp_path)
+
+
+# recorded runs
+
+def model_figures():
+    return {"unit_ua": 20.0, "unit_sigma_pct": 0.045, "rout_meg": 70.0, "load_ohm": 100.0, "offset_sigma_na": 1.5,
+            "decision_noise_na": 1.1, "glitch_up_fc": -2.0, "glitch_down_fc": 3.0, "unit_noise_estimate_pa": 1.9,
+            "bias_noise_estimate_ppm": 0.08}
+
+
+def test_recorded_model_figures_make_the_circuit(tmp_path):
+    from model import records
+    folder = tmp_path / "spec" / "model" / "typical_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("".join(f"{k} = {v}\n" for k, v in model_figures().items()))
+    (tmp_path / "spec" / "model" / "typical_hot").mkdir()
+    found = records.runs(tmp_path / "spec", "model", "typical")
+    assert [path.name for path in found] == ["typical_sample_1"]
+    circuit = records.circuit_from(records.figures_of(found[0]))
+    assert circuit.unit_sigma == pytest.approx(0.00045)
+    assert circuit.conductance == pytest.approx(1 / 70e6)
+    assert circuit.glitch_down_coulombs == pytest.approx(3e-15)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "empty", "no run"])
+def test_recorded_model_figures_must_be_whole(tmp_path, case):
+    from model import records
+    folder = tmp_path / "spec" / "model" / "typical"
+    folder.mkdir(parents=True)
+    figures = model_figures()
+    lines = [f"{k} = {v}" for k, v in figures.items()]
+    if case == "missing":
+        lines = lines[1:]
+    elif case == "garbled":
+        lines[0] = "unit_ua = 20.0.1"
+    elif case == "empty":
+        lines = ["model bench: array: no unit_c4_0_ua"]
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        if case == "no run":
+            records.runs(tmp_path / "spec", "model", "slow_cold")
+        records.circuit_from(records.figures_of(folder))

@@ -7,7 +7,8 @@ six candidate sources by statistical element selection: an on-chip search integr
 other, chopped and swapped so that the integrator's own mismatch cancels, and keeps for each position the
 smallest candidate above a reference source, or the largest if none is above. Each source is two 40/20 um
 devices in series under a cascode, and a buffer drives their common gate line from the bias mirror. The
-search waits 640 calibration cycles (20.5 us) after cal_start, so that the bias has started.
+search waits 640 calibration cycles (20.5 us) after cal_start, so that the bias has started. The datasheet
+is `doc/datasheet.md`.
 
 ```
                  iref                      cal_clk rst_n cal_start            cal_done
@@ -31,8 +32,9 @@ search waits 640 calibration cycles (20.5 us) after cal_start, so that the bias 
 
 ## Results
 
-Figures from `signoff run signoff/woosa.toml` in the `.ci/run` of a clean clone with 8 cores, which took
-1106 s in all and ended SIGNOFF OPEN, every failed row standing in `signoff/pending`. The unit-source array
+Figures from `signoff run signoff/woosa.toml` on commit 6dccc62 (2026-12-22, 8 cores), the run that the
+datasheet (`doc/datasheet.md`) calls the sign-off run. It ended SIGNOFF OPEN, with sqnr_loss the only
+binding row missed, which stands in `signoff/pending` as out of reach (`doc/noise.md`). The unit-source array
 is drawn and every row simulates its extracted netlist (capacitance only). The other blocks are simulated
 from their schematics with junction areas, and the core keeps estimated wire loads on the clock and the
 outputs, so signoff calls every figure "met on the schematic". The corners are those of the limits plus
@@ -47,20 +49,32 @@ slow_hot (ss, 1.71 V, 85 C), where the settling row was once missed.
 | settling | 3 ns | 2.22 ns | slow_hot |
 | cm_sensitivity | 0.05 % | 0.0073 % | fast_hot |
 | leakage | 4 nA | 0.34 nA | fast_hot |
+| sqnr_loss (model) | 4 dB | 39.5 dB, unmet, out of reach | slow_cold |
+| model_agreement | 150 nA | 14.6 nA in 6 samples | slow_cold |
 | power | 3.5 mW | 0.67 mW | typical |
 | cmfb_stability | at least 60 deg | 78.2 deg | fast_hot |
 | startup | 20 us | 3.77 us | fast_hot |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 12.54 ns (slow), 0.095 ns (fast) | |
+| flow_violations | 0 | 0 | |
 | bias_stability (project) | at least 60 deg | 81.1 deg | slow_cold |
 | bias_kick (project) | 1 us | 0.52 us | slow_hot |
+| unit_output_resistance (project, model) | at least 30 Mohm | 58.0 Mohm | fast_hot |
+| cell_error_before, cell_error_after (printed, model) | | 0.035 to 0.056 %, 0.017 to 0.026 % | |
+| im3_loss (printed, model, limit 3 dB) | | 13.8 to 44.0 dB | slow_cold |
+| noise_limited_loss (printed, model) | | 13.5 to 15.0 dB | fast_hot |
 | array_area (printed) | | 211600 um2 (433 x 489 um) | |
 | cal_noise (printed, .noise estimate) | | 5.2 mV, 3.3 nA at 3 sigma | typical |
-| sqnr_loss, model_agreement | 4 dB, 150 nA | not measured, model and fit benches pending | |
-| logic_bench, logic_reset, flow rows | 0, 0, slack 0 | not measured, pending | |
 
-The same run's `signoff run signoff/woosa_array.toml` ended SIGNOFF PASS: the drawn array is clean in the
+The model bench puts the SQNR loss of the selected cells alone at 1.1 to 1.4 dB. The units' thermal noise
+(1.7 to 2.0 pA/rtHz a unit, a .noise estimate) costs 13.5 to 15.0 dB, which no 20 uA source in the headroom
+can bring under 4 dB, and the switching cells' direction-dependent glitch charge (0.2 to 7.4 fC a transition
+with mismatch) costs 9.8 to 39.5 dB. The planted faults were caught: a static chopper by cal_decision, the
+kept largest candidate by logic_bench, and a shortened unit cascode by unit_output_resistance.
+
+`signoff run signoff/woosa_array.toml` on the same commit ended SIGNOFF PASS: the drawn array is clean in the
 kit's KLayout deck and Magic's full rules, matches its schematic in LVS, and leaks 0.33 nA at fast_hot in
-its own row. The planted faults (a static chopper, caught by cal_decision, and two swapped gate lines,
-caught by LVS) were caught.
+its own row. Its planted fault, two swapped gate lines, was caught by LVS.
 
 In the whole-circuit runs every unit was within 0.008 % of its settled current when cal_done rose, and no
 code after cal_done was more than 0.15 uA from the sum of its cells. The +20 and -20 nA calibration cases

@@ -227,8 +227,9 @@ Printed rows, which gate nothing:
 | cal_noise_current (project) | 3.35 nA | 3.18 nA | 3.49 nA | .noise estimate |
 | array_area | 211,600 um2 | | | layout |
 
-The drawn array is also judged on its own by `signoff run signoff/woosa_array.toml` (DRC in the kit's
-KLayout deck and Magic's full rules, LVS against its schematic, and the array_leakage row). The sqnr_loss row
+The drawn array is also judged on its own by `signoff run signoff/woosa_array.toml`, which on the same
+commit ended SIGNOFF PASS: clean in the kit's KLayout deck and Magic's full rules, an LVS match against its
+schematic, and 0.33 nA in the array_leakage row at fast_hot. The sqnr_loss row
 stands in the pending list as out of reach (Noise, Error budget).
 
 ## Area
@@ -321,7 +322,39 @@ of reach in the pending list with its best figure.
 
 ## Curves
 
-<!-- curves -->
+The curves are written by `python3 doc/plots.py build/signoff/woosa` (`make plots`) from the sign-off run.
+The settling and full-scale curves are that run's waveforms and figures. The model curves run the loop model
+again on the figures that the model bench printed at typical in its first sample (unit sigma 0.0446 %,
+glitch charges -2.29 and 4.12 fC, unit noise 1.90 pA/rtHz), over 1000 draws each.
+
+![Settling of the 0 to 15 step](settling.png)
+
+Differential output current of the settle bench for the step from code 0 to 15 at each corner, the clock
+edge at 10 ns.
+
+![Full scale against vcm](full_scale_vs_vcm.png)
+
+Full scale of the cm bench with the held output common mode at 0.8, 0.9 and 1.0 V.
+
+![Spectrum with and without selection](spectrum.png)
+
+Output spectrum of the draw at the 99th percentile of the loss without selection, of 200 draws, and of the
+same chip with selection, with the cells' errors and output resistance alone (no glitch charge, no noise).
+The dashed line is the band edge.
+
+![SQNR loss against unit sigma](loss_vs_sigma.png)
+
+99th-percentile loss against the unit sigma, with all errors, without the thermal noise, with the cell errors
+alone, and with all errors and no selection. The dashed line is the specification's 4 dB.
+
+![SQNR loss against out-of-band gain](loss_vs_gain.png)
+
+The same losses against the out-of-band gain of the noise transfer function, from 2.0 to 3.0. A higher gain
+makes the quantizer switch more cells a period, so the glitch term grows with it.
+
+![Drawn array](woosa_array.png)
+
+The drawn unit-source array, 433 x 489 um (Unit-source array layout).
 
 ## Verification and limitations
 
@@ -337,4 +370,11 @@ The following points are open:
 - The crossing, clamp and chopper gaps of the integrator were taken with an earlier scratch deck and not again with the present blocks.
 - Only the unit-source array is drawn. The other blocks have no layout, no extraction and no LVS.
 - The flow's make lvs fails as installed and was not run. The routed search logic has no LVS check.
-- The model bench is not built, and the sqnr_loss row and the printed model rows stand open. A .noise estimate of the unit sources' thermal noise recorded in the design review findings (item 24) puts the noise-limited SQNR loss at 13 to 14.5 dB, against the 4 dB limit of the specification. The design review findings record no circuit fix for it within the supply.
+- The sqnr_loss row is unmet and stands in the pending list as out of reach. The units' thermal noise alone
+  costs 13.5 to 15.0 dB, and the direction-dependent glitch charge of the switching cells 9.8 to 39.5 dB
+  (Error budget). The glitch part needs data-independent switching, which is not built.
+- The model takes the glitch charge of one cell (cell 8) for every cell of a draw, and its noise as white at
+  the in-band density. The glitch charge measured with mismatch was positive in all nine samples, which
+  points to a systematic part that mismatch uncovers. Its cause was not traced.
+- The calibration path's .noise estimate in the model bench is taken on the nominal models, because with
+  mismatch its operating point holds the integrator against a rail.

@@ -58,7 +58,7 @@ benches/fit.py runs the deck through the sign-off header and netlist, computes t
 
 ## Results
 
-The figures below come from `signoff sim CONFIG fit --corner CORNER --samples 2`, where CONFIG includes signoff/woosa.toml and adds the fit bench as it stands there, with the array extracted and the other blocks as schematics. Each value is the range over the two samples. One sample takes 7 to 8 minutes on one core at each corner.
+The figures below come from `signoff sim signoff/woosa.toml fit --corner CORNER`, which runs the row's two samples, taken with the same bench entry in a scratch configuration that included signoff/woosa.toml before the entry was added to it, with the array extracted and the other blocks as schematics. The sign-off run of commit 6dccc62 (`signoff run signoff/woosa.toml`, 2026-12-22) gave the same code_error_na in every sample. Each value is the range over the two samples. One sample takes 7 to 8 minutes on one core at each corner.
 
 | Corner | code_error_na | settle_drift_na | full_scale_ua | conductance_p_ns | conductance_n_ns | load_p_ohm | load_n_ohm |
 |---|---|---|---|---|---|---|---|
