@@ -59,7 +59,7 @@ slow_hot (ss, 1.71 V, 85 C), where the settling row was once missed.
 | flow_violations | 0 | 0 | |
 | bias_stability (project) | at least 60 deg | 81.1 deg | slow_cold |
 | bias_kick (project) | 1 us | 0.52 us | slow_hot |
-| unit_output_resistance (project, model) | at least 30 Mohm | 58.0 Mohm | fast_hot |
+| unit_output_resistance (project, model) | at least 30 Mohm | 63.5 Mohm without mismatch (58.0 to 60.7 Mohm in three samples) | fast_hot |
 | cell_error_before, cell_error_after (printed, model) | | 0.035 to 0.056 %, 0.017 to 0.026 % | |
 | im3_loss (printed, model, limit 3 dB) | | 13.8 to 44.0 dB | slow_cold |
 | noise_limited_loss (printed, model) | | 13.5 to 15.0 dB | fast_hot |
@@ -72,7 +72,13 @@ can bring under 4 dB, and the switching cells' direction-dependent glitch charge
 with mismatch) costs 9.8 to 39.5 dB. The planted faults were caught: a static chopper by cal_decision, the
 kept largest candidate by logic_bench, and a shortened unit cascode by unit_output_resistance.
 
-`signoff run signoff/woosa_array.toml` on the same commit ended SIGNOFF PASS: the drawn array is clean in the
+The `.ci/run` of commit d5e97bf on a clean clone, with an empty HOME and 8 cores, ended green in 2602 s.
+That is over the 30 minutes aimed at, because the model and fit benches add about 80 CPU-minutes (13 model
+runs of about 4.5 minutes and 6 fit runs of about 4). It gave the same figures, except sqnr_loss and
+noise_limited_loss, whose noise draws moved by at most 0.06 dB, and unit_output_resistance, which has run
+without mismatch since the sign-off run (63.5 Mohm at fast_hot).
+
+`signoff run signoff/woosa_array.toml` ended SIGNOFF PASS in both runs: the drawn array is clean in the
 kit's KLayout deck and Magic's full rules, matches its schematic in LVS, and leaks 0.33 nA at fast_hot in
 its own row. Its planted fault, two swapped gate lines, was caught by LVS.
 

@@ -211,7 +211,7 @@ simulated in the same way at that corner and sample. Rows with samples give the 
 | cal_known_answer (project) | 0 | 0 (30 samples) | every corner | schematic |
 | bias_stability (project) | at least 60 deg | 81.1 deg | slow_cold | schematic |
 | bias_kick (project) | 1 us | 0.52 us | slow_hot | schematic |
-| unit_output_resistance (project) | at least 30 Mohm | 58.0 Mohm | fast_hot | schematic, array extracted |
+| unit_output_resistance (project) | at least 30 Mohm | 58.0 Mohm (three samples); 63.5 Mohm without mismatch in the clean-clone CI run of commit d5e97bf, where the row runs without samples | fast_hot | schematic, array extracted |
 
 Printed rows, which gate nothing:
 
