@@ -266,9 +266,11 @@ saturated), that the cross-coupled load cannot latch, start-up within 4.3 us, an
        direction. The error follows the number of transitions, which the signal modulates, and the model
        puts its loss at 21 to 32 dB at typical.
      - high
-     - None built. The error needs data-independent switching (a return to zero, or a fourth switch so that
-       every cell switches each period), which changes woosa_steer and woosa_latch and their rows. The model
-       carries each sample's measured charges, and ``doc/noise.md`` records the finding.
+     - None built. The charge is the cell node's shift between the two sides (5 to 8 mV with mismatch) on
+       its capacitance (about 190 fF). Better matched switches or a smaller node shrink it, and
+       data-independent switching (a return to zero, or a fourth switch so that every cell switches each
+       period) removes its dependence on the code, which changes woosa_steer, woosa_latch and their rows. The
+       model carries each sample's measured charges, and ``doc/noise.md`` records the finding.
      - Rows sqnr_loss and sqnr_loss_static (model bench, printed unmet).
    * - 30
      - The .noise estimate of the calibration path, run with mismatch, starts from an operating point in

@@ -374,7 +374,8 @@ The following points are open:
   costs 13.5 to 15.0 dB, and the direction-dependent glitch charge of the switching cells 9.8 to 39.5 dB
   (Error budget). The glitch part needs data-independent switching, which is not built.
 - The model takes the glitch charge of one cell (cell 8) for every cell of a draw, and its noise as white at
-  the in-band density. The glitch charge measured with mismatch was positive in all nine samples, which
-  points to a systematic part that mismatch uncovers. Its cause was not traced.
+  the in-band density. The direction-dependent charge is the cell node's shift between the two sides (5 to
+  8 mV with mismatch) on about 190 fF (Output noise and the SQNR loss, Inter-symbol error). Why it had the
+  same sign in all nine samples was not traced.
 - The calibration path's .noise estimate in the model bench is taken on the nominal models, because with
   mismatch its operating point holds the integrator against a rail.

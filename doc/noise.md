@@ -82,6 +82,15 @@ direction than in the other, and half the sum of the two charges, 0.9 to 3.2 fC 
 bench's samples, is left at every transition whatever its direction. That is 1 to 4 % of the 80 fC that a
 unit delivers in a period, and it follows the number of transitions, which the signal modulates. The model
 puts its loss at 21 to 32 dB at typical, above the noise. The model takes one measured cell's charges for
-every cell of a draw, which the design review table records. A data-independent switching scheme (a return
-to zero, or a fourth switch that makes every cell switch each period) would be needed to remove it, and it is
-not built.
+every cell of a draw, which the design review table records.
+
+A copy of the glitch testbench that also saved cell 8's node, run outside CI at typical with mismatch samples
+1 and 2, shows where the charge comes from. The node sat 5.2 and 7.6 mV higher with the cell steered to outp
+than to outn, and the direction-dependent charges were 0.91 and 1.60 fC, about 0.18 and 0.21 fC a millivolt.
+Each transition moves the node by that shift, and its capacitance of about 190 fF (the six select switches of
+the position, the wiring of the drawn array and the steering pair) is charged from the output that the cell
+moves to, or discharged into it, so either direction adds charge of the same sign. Without mismatch the node
+does not move and the charge is zero at typical. Smaller node capacitance or better matched steering
+switches would shrink the error in proportion, and data-independent switching (a return to zero, or a fourth
+switch that makes every cell switch each period) would remove its dependence on the code. None of these is
+built. Why the shift had the same sign in all nine samples of the sign-off run was not traced.
