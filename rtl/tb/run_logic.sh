@@ -5,6 +5,7 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 rtl=${1:-$root/rtl/woosa_search.sv}
 work=${SIGNOFF_DIR:-$root/build/logic}
 mkdir -p "$work"
+source "$root/rtl/tb/icarus.sh"
 
 # name, then parameters of logic_tb
 sets=(
@@ -19,14 +20,7 @@ total_comparisons=0
 total_cycles=0
 for entry in "${sets[@]}"; do
     name=${entry%%|*}
-    options=()
-    for parameter in ${entry#*|}; do
-        options+=(-P "logic_tb.$parameter")
-    done
-
-    iverilog -g2012 -Wall -s logic_tb "${options[@]}" -o "$work/$name.vvp" "$rtl" "$root/rtl/tb/logic_tb.sv" \
-        > "$work/$name.build.log" 2>&1 || { cat "$work/$name.build.log" >&2; exit 1; }
-    vvp -n "$work/$name.vvp" > "$work/$name.log" 2>&1 || { tail -20 "$work/$name.log" >&2; exit 1; }
+    simulate_set logic_tb "$name" "${entry#*|}"
 
     # a set whose counts are missing has not run
     for figure in failures comparisons cycles; do

@@ -5,6 +5,7 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 rtl=${1:-$root/rtl/woosa_search.sv}
 work=${SIGNOFF_DIR:-$root/build/reset}
 mkdir -p "$work"
+source "$root/rtl/tb/icarus.sh"
 
 # name, then parameters of reset_tb
 sets=(
@@ -16,14 +17,7 @@ sets=(
 unknown=0
 for entry in "${sets[@]}"; do
     name=${entry%%|*}
-    options=()
-    for parameter in ${entry#*|}; do
-        options+=(-P "reset_tb.$parameter")
-    done
-
-    iverilog -g2012 -Wall -s reset_tb "${options[@]}" -o "$work/$name.vvp" "$rtl" "$root/rtl/tb/reset_tb.sv" \
-        > "$work/$name.build.log" 2>&1 || { cat "$work/$name.build.log" >&2; exit 1; }
-    vvp -n "$work/$name.vvp" > "$work/$name.log" 2>&1 || { tail -20 "$work/$name.log" >&2; exit 1; }
+    simulate_set reset_tb "$name" "${entry#*|}"
 
     for figure in at_power_up during_reset after_reset; do
         value=$(sed -n "s/^unknown_$figure = \([0-9]\+\)$/\1/p" "$work/$name.log")
