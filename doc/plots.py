@@ -2,6 +2,7 @@
 """Writes the datasheet's curves (doc/*.png) from the run folder of `signoff run signoff/woosa.toml`."""
 
 import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -36,43 +37,36 @@ def save(figure, name):
     print(f"wrote doc/{name}")
 
 
-def loss_against_sigma(circuit, draws):
-    sigmas = np.array([0.02, 0.03, 0.045, 0.06, 0.08, 0.10])
-    curves = {key: [] for key in ("sqnr_loss_p99_db", "sqnr_loss_static_p99_db", "sqnr_loss_cells_p99_db",
-                                  "sqnr_loss_unselected_p99_db")}
-    for sigma in sigmas:
-        circuit.unit_sigma = sigma / 100
-        result = predict.evaluate(circuit, draws=draws)
-        for key, values in curves.items():
-            values.append(result[key])
+def plot_losses(x, results, curves, xlabel, name):
+    """p99 losses of evaluated circuits against the swept value, one line for each (key, style, label)."""
     figure, axes = small_figure()
-    axes.plot(sigmas, curves["sqnr_loss_p99_db"], "o-", label="selected, all errors")
-    axes.plot(sigmas, curves["sqnr_loss_static_p99_db"], "s-", label="selected, no thermal noise")
-    axes.plot(sigmas, curves["sqnr_loss_cells_p99_db"], "d-", label="selected, cell errors alone")
-    axes.plot(sigmas, curves["sqnr_loss_unselected_p99_db"], "^-", label="no selection, all errors")
+    for key, style, label in curves:
+        axes.plot(x, [result[key] for result in results], style, label=label)
     axes.axhline(4, color="k", lw=0.8, ls="--")
-    axes.set_xlabel("unit current sigma (%)")
+    axes.set_xlabel(xlabel)
     axes.set_ylabel("p99 SQNR loss (dB)")
     axes.legend(fontsize=7)
-    save(figure, "loss_vs_sigma.png")
+    save(figure, name)
+
+
+def loss_against_sigma(circuit, draws):
+    sigmas = np.array([0.02, 0.03, 0.045, 0.06, 0.08, 0.10])
+    results = [predict.evaluate(dataclasses.replace(circuit, unit_sigma=sigma / 100), draws=draws)
+               for sigma in sigmas]
+    plot_losses(sigmas, results, [("sqnr_loss_p99_db", "o-", "selected, all errors"),
+                                  ("sqnr_loss_static_p99_db", "s-", "selected, no thermal noise"),
+                                  ("sqnr_loss_cells_p99_db", "d-", "selected, cell errors alone"),
+                                  ("sqnr_loss_unselected_p99_db", "^-", "no selection, all errors")],
+                "unit current sigma (%)", "loss_vs_sigma.png")
 
 
 def loss_against_gain(circuit, draws):
     gains = np.array([2.0, 2.25, 2.5, 2.75, 3.0])
-    curves = {key: [] for key in ("sqnr_loss_p99_db", "sqnr_loss_static_p99_db", "sqnr_loss_cells_p99_db")}
-    for gain in gains:
-        result = predict.evaluate(circuit, draws=draws, ntf=modulator.synthesize_ntf(gain=gain))
-        for key, values in curves.items():
-            values.append(result[key])
-    figure, axes = small_figure()
-    axes.plot(gains, curves["sqnr_loss_p99_db"], "o-", label="all errors")
-    axes.plot(gains, curves["sqnr_loss_static_p99_db"], "s-", label="no thermal noise")
-    axes.plot(gains, curves["sqnr_loss_cells_p99_db"], "d-", label="cell errors alone")
-    axes.axhline(4, color="k", lw=0.8, ls="--")
-    axes.set_xlabel("out-of-band gain of the NTF")
-    axes.set_ylabel("p99 SQNR loss (dB)")
-    axes.legend(fontsize=7)
-    save(figure, "loss_vs_gain.png")
+    results = [predict.evaluate(circuit, draws=draws, ntf=modulator.synthesize_ntf(gain=gain)) for gain in gains]
+    plot_losses(gains, results, [("sqnr_loss_p99_db", "o-", "all errors"),
+                                 ("sqnr_loss_static_p99_db", "s-", "no thermal noise"),
+                                 ("sqnr_loss_cells_p99_db", "d-", "cell errors alone")],
+                "out-of-band gain of the NTF", "loss_vs_gain.png")
 
 
 def spectra(circuit):

@@ -37,8 +37,8 @@ def main(argv=None):
     for corner, celsius in CORNERS.items():
         # the first mismatch sample of the model bench stands for the corner
         circuit = circuit_from(figures_of(runs(args.model_runs, "model", corner)[0]))
-        densities = {name: figures_of(runs(args.noise_runs, "unit_noise", corner)[0])[key] * 1e-12
-                     for name, key in DESIGNS.items()}
+        noise = figures_of(runs(args.noise_runs, "unit_noise", corner)[0])
+        densities = {name: noise[key] * 1e-12 for name, key in DESIGNS.items()}
         densities["bound"] = bound_density(circuit.unit_amps, celsius)
         for name, density in densities.items():
             changed = dataclasses.replace(circuit, unit_noise_density=density)
