@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
@@ -11,80 +10,60 @@ for folder in (ROOT, ROOT / "benches"):
         sys.path.insert(0, str(folder))
 
 import spice_deck  # noqa: E402
-from measure import finite_number, read_wrdata, rising_edges, window_mean  # noqa: E402
+from measure import finite_number  # noqa: E402
 from model import static  # noqa: E402
 
 DECK = ROOT / "benches" / "fit.sp"
 CELLS = 15
-VECTORS = ("clk", "outp", "outn", "hp", "hn", "ipos", "ineg", "iloadp", "iloadn")
+CODES = range(CELLS + 1)
 
-# the deck's two runs: holds, clock periods a hold, and the hold whose outp current the deck reads itself
-HELD = {"file": "fit_held.txt", "holds": CELLS + 3, "periods": 2, "check": ("held_full_scale_ua", 16)}
-LOADED = {"file": "fit_loaded.txt", "holds": CELLS + 1, "periods": 3, "check": ("loaded_full_scale_ua", 15)}
-
-# the deck's window means and these must agree far inside the row's limit
-AGREEMENT_UA = 0.01
+# the deck's own sum of the cells must agree with the script's far inside the row's limit
+AGREEMENT_UA = 0.001
 
 
-def hold_means(vectors, holds, periods, level):
-    """Every vector's mean over the last clock period of each hold, and how far ipos and ineg moved from the
-    period before it."""
-    missing = [name for name in ("time", *VECTORS) if name not in vectors]
-    if missing:
-        raise ValueError(f"record lacks {missing}")
-    t = vectors["time"]
-    edges = rising_edges(t, vectors["clk"], level)
-    if edges.size < holds * periods + 1:
-        raise ValueError(f"{edges.size} clock edges, {holds * periods + 1} needed for {holds} holds")
-    means = {name: np.zeros(holds) for name in VECTORS[1:]}
-    drift = 0.0
-    for hold in range(holds):
-        last = (hold + 1) * periods
-        for name in means:
-            means[name][hold] = window_mean(t, vectors[name], edges[last - 1], edges[last])
-
-        # the first hold follows the operating point's latch states, so it is not judged
-        if hold and periods > 1:
-            for name in ("ipos", "ineg"):
-                before = window_mean(t, vectors[name], edges[last - 2], edges[last - 1])
-                drift = max(drift, abs(means[name][hold] - before))
-    return means, drift
-
-
-def read_run(folder, run, figures, level):
-    means, drift = hold_means(read_wrdata(Path(folder) / run["file"]), run["holds"], run["periods"], level)
-    name, hold = run["check"]
+def figure(figures, name):
     if name not in figures:
         raise ValueError(f"the deck printed no {name}")
-    printed = finite_number(name, figures[name])
-    if abs(printed - means["ipos"][hold] * 1e6) > AGREEMENT_UA:
-        raise ValueError(f"{name} is {printed} uA in the deck and {means['ipos'][hold] * 1e6} uA here")
-    return means, drift
+    return finite_number(name, figures[name])
 
 
-def evaluate(held, loaded):
-    """Holds of the held run: code 0 at vcm - 30 mV, codes 0 to 15 at vcm, code 15 at vcm - 30 mV."""
-    at_vcm = slice(1, CELLS + 2)
-    cells = static.cell_currents(held["ipos"][at_vcm], held["ineg"][at_vcm])
-    full, low_p, low_n, first = CELLS + 1, CELLS + 2, 0, 1
-    conductance_p = static.conductance_per_cell(held["ipos"][full], held["ipos"][low_p], held["outp"][full],
-                                                held["outp"][low_p], CELLS)
-    conductance_n = static.conductance_per_cell(held["ineg"][first], held["ineg"][low_n], held["outn"][first],
-                                                held["outn"][low_n], CELLS)
-    load_p = (held["hp"][low_p] - held["outp"][low_p]) / held["iloadp"][low_p]
-    load_n = (held["hn"][low_n] - held["outn"][low_n]) / held["iloadn"][low_n]
+def read_figures(figures):
+    """The model's inputs and the loaded sweep, in SI units."""
+    cells = np.array([figure(figures, f"cell{cell}_ua") for cell in range(1, CELLS + 1)]) * 1e-6
+    printed_sum = figure(figures, "cell_sum_ua")
+    if abs(printed_sum - cells.sum() * 1e6) > AGREEMENT_UA:
+        raise ValueError(f"cell_sum_ua is {printed_sum} uA in the deck and {cells.sum() * 1e6} uA here")
+    if np.any(cells <= 0):
+        raise ValueError("a cell carries no current")
+    rout = figure(figures, "rout_meg") * 1e6
+    if rout <= 0:
+        raise ValueError(f"output resistance {rout} ohm")
+    sweep = {}
+    for output in ("outp", "outn"):
+        sweep[output] = np.array([figure(figures, f"code{code}_{output}_ua") for code in CODES]) * 1e-6
+        sweep[f"drop_{output[-1]}"] = np.array([figure(figures, f"code{code}_drop_{output[-1]}_v") for code in CODES])
+    wrong_gates = figure(figures, "wrong_gates")
+    if wrong_gates != 0:
+        raise ValueError(f"{wrong_gates:.0f} steering gates were not at the code's rails in the sweep")
+    return cells, rout, sweep
 
-    model_p, model_n = static.code_currents(cells, conductance_p, conductance_n, load_p, load_n)
-    error, code, output = static.largest_error(model_p, model_n, loaded["ipos"], loaded["ineg"])
+
+def evaluate(cells, rout, sweep):
+    """The model's code currents from its own inputs against the loaded sweep. Each load is taken where its
+    output carries full scale, as the load testbench takes it."""
+    load_p = sweep["drop_p"][CELLS] / sweep["outp"][CELLS]
+    load_n = sweep["drop_n"][0] / sweep["outn"][0]
+    conductance = 1 / rout
+    model_p, model_n = static.code_currents(cells, conductance, conductance, load_p, load_n)
+    error, code, output = static.largest_error(model_p, model_n, sweep["outp"], sweep["outn"])
     return {
         "code_error_na": error * 1e9,
         "worst_code": code,
         "worst_output": output,
-        "full_scale_ua": loaded["ipos"][CELLS] * 1e6,
+        "full_scale_ua": sweep["outp"][CELLS] * 1e6,
         "cell_min_ua": cells.min() * 1e6,
         "cell_max_ua": cells.max() * 1e6,
-        "conductance_p_ns": conductance_p * 1e9,
-        "conductance_n_ns": conductance_n * 1e9,
+        "conductance_ns": conductance * 1e9,
         "load_p_ohm": load_p,
         "load_n_ohm": load_n,
     }
@@ -92,19 +71,13 @@ def evaluate(held, loaded):
 
 def main():
     try:
-        level = finite_number("SIGNOFF_VDD", os.environ.get("SIGNOFF_VDD")) / 2
-        figures = spice_deck.run(DECK, "fit", (HELD["check"][0], LOADED["check"][0]))
-        folder = spice_deck.environment()["folder"]
-        held, _ = read_run(folder, HELD, figures, level)
-        loaded, drift = read_run(folder, LOADED, figures, level)
-        results = evaluate(held, loaded)
+        figures = spice_deck.run(DECK, "fit", ("cell_sum_ua", "rout_meg", "wrong_gates"))
+        results = evaluate(*read_figures(figures))
     except (spice_deck.SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for name in (HELD["check"][0], LOADED["check"][0]):
-        print(f"{name} = {figures[name]:.5f}")
-    print(f"settle_drift_na = {drift * 1e9:.3f}")
+    print(f"rout_meg = {figures['rout_meg']:.3f}")
     for name, value in results.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

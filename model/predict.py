@@ -60,6 +60,9 @@ def evaluate(circuit, draws=1000, seed=1, points=modulator.POINTS, ntf=None):
     def levels(cells):
         return dac.loaded_levels(cells, circuit.conductance, circuit.load_ohm)
 
+    # the ideal DAC has no output conductance, so the loaded levels' error is charged to the DAC
+    ideal_levels = dac.loaded_levels(ideal, 0.0, circuit.load_ohm)
+
     full = dac.dynamics_from_circuit(circuit.unit_amps, circuit.glitch_up_coulombs, circuit.glitch_down_coulombs,
                                      circuit.unit_noise_density, circuit.gain_noise_density, modulator.FS)
     zero = np.zeros(draws)
@@ -76,8 +79,8 @@ def evaluate(circuit, draws=1000, seed=1, points=modulator.POINTS, ntf=None):
 
     # one tone: ideal, selected, selected without noise, unselected, ideal cells with noise, selected with
     # static errors alone
-    tone_levels = np.concatenate([levels(ideal), levels(selected), levels(selected), levels(unselected),
-                                  levels(ideal), levels(selected)])
+    tone_levels = np.concatenate([ideal_levels, levels(selected), levels(selected), levels(unselected),
+                                  ideal_levels, levels(selected)])
     tone_dynamics = dynamics((False, False), (True, True), (True, False), (True, True), (False, True),
                              (False, False))
     sqnr = modulator.sqnr_db(tone_levels, points, dynamics=tone_dynamics, ntf=ntf).reshape(6, draws)
@@ -86,7 +89,7 @@ def evaluate(circuit, draws=1000, seed=1, points=modulator.POINTS, ntf=None):
 
     # two tones, without noise, so that the products are not buried
     u = modulator.two_tone_signal(points)
-    codes = modulator.simulate(np.concatenate([levels(ideal), levels(selected), levels(unselected)]), u,
+    codes = modulator.simulate(np.concatenate([ideal_levels, levels(selected), levels(unselected)]), u,
                                *(ntf if ntf is not None else (None, None)),
                                dynamics=dynamics((False, False), (True, False), (True, False)))
     im3 = modulator.im3_dbc(modulator.code_spectrum(codes, points), points).reshape(3, draws)

@@ -15,25 +15,6 @@ def positive(name, value):
     return value
 
 
-def cell_currents(held_p, held_n):
-    """I_k from a sweep of codes 0 to N with both outputs held at vcm: the step that cell k makes at code k on
-    outp, and the one it makes on outn, averaged."""
-    held_p = finite("outp currents", held_p)
-    held_n = finite("outn currents", held_n)
-    if held_p.size < 2 or held_p.size != held_n.size:
-        raise ValueError(f"need one current of each output at each code, got {held_p.size} and {held_n.size}")
-    return (np.diff(held_p) - np.diff(held_n)) / 2
-
-
-def conductance_per_cell(current, current_low, voltage, voltage_low, cells):
-    """g of one cell steered to an output, from the output's current with `cells` cells on it at two held
-    voltages."""
-    step = float(voltage) - float(voltage_low)
-    if not np.isfinite(step) or step == 0 or cells < 1:
-        raise ValueError(f"no conductance from a step of {step} V on {cells} cells")
-    return (float(current) - float(current_low)) / (cells * step)
-
-
 def settled(on_sum, on_cells, conductance, load):
     """I = on_sum + on_cells * g * (V - vcm) with V = vcm - load * I, solved for I."""
     return on_sum / (1 + on_cells * conductance * load)

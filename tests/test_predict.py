@@ -126,6 +126,14 @@ def test_ideal_circuit_loses_only_the_loops_own_spread():
     assert figures["cell_sigma_after_pct"] == 0.0
 
 
+def test_ideal_dac_has_no_output_conductance():
+    plain = predict.evaluate(circuit(), draws=10, seed=3, points=4096)
+    conductive = predict.evaluate(circuit(conductance=1e-5), draws=10, seed=3, points=4096)
+    assert conductive["ideal_sqnr_db"] == plain["ideal_sqnr_db"]
+    assert conductive["im3_ideal_dbc"] == plain["im3_ideal_dbc"]
+    assert conductive["sqnr_loss_cells_p99_db"] != plain["sqnr_loss_cells_p99_db"]
+
+
 def test_unit_noise_dominates_when_large():
     quiet = predict.evaluate(circuit(unit_sigma=0.0005), draws=40, seed=3, points=4096)
     noisy = predict.evaluate(circuit(unit_sigma=0.0005, unit_noise_density=2e-12), draws=40, seed=3, points=4096)

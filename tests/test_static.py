@@ -6,10 +6,6 @@ from model import static
 
 UNIT = 20e-6
 VCM = 0.9
-VDD = 1.8
-PERIOD = 4e-9
-FIRST_EDGE = 2e-9
-DELAY = 0.2e-9
 ASCENDING = UNIT * (1 + 0.01 * np.linspace(-1, 1, 15))
 
 
@@ -33,33 +29,6 @@ def test_known_conductance_and_load():
     codes = np.arange(16)
     voltage = VCM - load * outp
     assert outp == pytest.approx(codes * UNIT + codes * conductance * (voltage - VCM), rel=1e-12, abs=1e-18)
-
-
-@pytest.mark.parametrize("cells", [ASCENDING, ASCENDING[::-1]])
-def test_cell_currents_from_a_held_sweep(cells):
-    below = np.concatenate([[0.0], np.cumsum(cells)])
-    leak_p, leak_n = 3e-9, 5e-9
-    found = static.cell_currents(below + leak_p, below[-1] - below + leak_n)
-    assert found == pytest.approx(cells, rel=1e-9)
-
-
-def test_cell_currents_average_both_outputs():
-    held_p = np.array([0.0, 20e-6, 41e-6])
-    held_n = np.array([41e-6, 21e-6, 0.0])
-    assert static.cell_currents(held_p, held_n) == pytest.approx([20e-6, 21e-6])
-
-
-def test_cell_currents_need_equal_sweeps():
-    with pytest.raises(ValueError):
-        static.cell_currents([0.0, 1.0, 2.0], [2.0, 1.0])
-    with pytest.raises(ValueError):
-        static.cell_currents([0.0, np.nan], [1.0, 0.0])
-
-
-def test_conductance_per_cell():
-    assert static.conductance_per_cell(300e-6, 300e-6 - 45e-9, 0.9, 0.87, 15) == pytest.approx(100e-9)
-    with pytest.raises(ValueError):
-        static.conductance_per_cell(300e-6, 299e-6, 0.9, 0.9, 15)
 
 
 @pytest.mark.parametrize("cells", [ASCENDING, ASCENDING[::-1]])
@@ -87,107 +56,88 @@ def test_model_refuses_bad_input():
 
 # bench
 
-def code_sweep(cells, conductance, load, low):
-    """Both outputs at each code, with the outputs held where low is not None, loaded otherwise."""
-    codes = np.arange(16)
-    if low is not None:
-        below = np.concatenate([[0.0], np.cumsum(cells)])
-        return below + codes * conductance * low, below[-1] - below + (15 - codes) * conductance * low
-    return static.code_currents(cells, conductance, conductance, load, load)
+def deck_figures(cells=ASCENDING, rout=50e6, load_p=110.0, load_n=120.0, offsets=()):
+    """What the deck prints for a circuit that follows the model exactly, with offsets added to chosen
+    (code, output) currents of the sweep."""
+    figures = {f"cell{k + 1}_ua": cell * 1e6 for k, cell in enumerate(cells)}
+    figures["cell_sum_ua"] = cells.sum() * 1e6
+    figures["rout_meg"] = rout / 1e6
+    figures["wrong_gates"] = 0.0
+    outp, outn = static.code_currents(cells, 1 / rout, 1 / rout, load_p, load_n)
+    for code in range(16):
+        for output, (currents, load) in enumerate(((outp, load_p), (outn, load_n))):
+            current = currents[code] + dict(offsets).get((code, output), 0.0)
+            name = ("p", "n")[output]
+            figures[f"code{code}_out{name}_ua"] = current * 1e6
+            figures[f"code{code}_drop_{name}_v"] = currents[code] * load
+    return figures
 
 
-def record(folder, name, holds, periods, cells, conductance, load, offsets=()):
-    """A wrdata record of one run of the deck. Each hold is (code, held level or None), and every vector steps
-    DELAY after the hold's clock edge and is flat until the next step."""
-    span = periods * PERIOD
-    t = np.arange(0.0, FIRST_EDGE + len(holds) * span + 0.2e-9, 10e-12)
-    clk = np.where(((t - FIRST_EDGE) % PERIOD < PERIOD / 2) & (t >= FIRST_EDGE), VDD, 0.0)
-    clk[t < FIRST_EDGE] = 0.0
-    vectors = {"time": t, "clk": clk, **{name: np.zeros_like(t) for name in fit.VECTORS[1:]}}
-    for hold, (code, low) in enumerate(holds):
-        inside = t >= FIRST_EDGE + hold * span + DELAY if hold else t >= 0
-        ipos, ineg = code_sweep(cells, conductance, load, low)
-        ipos, ineg = ipos[code] + dict(offsets).get((hold, 0), 0.0), ineg[code] + dict(offsets).get((hold, 1), 0.0)
-        if low is None:
-            outp, outn, iloadp, iloadn = VCM - load * ipos, VCM - load * ineg, ipos, ineg
-        else:
-            outp = outn = VCM + low
-            iloadp = iloadn = -low / load
-        values = {"outp": outp, "outn": outn, "hp": VCM, "hn": VCM, "ipos": ipos, "ineg": ineg,
-                  "iloadp": iloadp, "iloadn": iloadn}
-        for key, value in values.items():
-            vectors[key][inside] = value
-    names = list(vectors)
-    np.savetxt(folder / name, np.column_stack([vectors[key] for key in names]), header=" ".join(names),
-               comments="")
+def results(figures):
+    return fit.evaluate(*fit.read_figures(figures))
 
 
-HELD_HOLDS = [(0, -0.03), *[(code, 0.0) for code in range(16)], (15, -0.03)]
-LOADED_HOLDS = [(code, None) for code in range(16)]
-
-
-def bench_run(folder, conductance=80e-9, load=110.0, offsets=()):
-    record(folder, "fit_held.txt", HELD_HOLDS, 2, ASCENDING, conductance, load)
-    record(folder, "fit_loaded.txt", LOADED_HOLDS, 3, ASCENDING, conductance, load, offsets)
-    loaded_p, _ = static.code_currents(ASCENDING, conductance, conductance, load, load)
-    return {"held_full_scale_ua": ASCENDING.sum() * 1e6, "loaded_full_scale_ua": loaded_p[15] * 1e6}
-
-
-def results(folder, figures):
-    held, _ = fit.read_run(folder, fit.HELD, figures, VDD / 2)
-    loaded, drift = fit.read_run(folder, fit.LOADED, figures, VDD / 2)
-    return fit.evaluate(held, loaded), drift
-
-
-def test_bench_recovers_the_model(tmp_path):
-    found, drift = results(tmp_path, bench_run(tmp_path))
-    assert found["code_error_na"] < 1e-3
-    assert drift == pytest.approx(0.0, abs=1e-15)
-    assert found["conductance_p_ns"] == pytest.approx(80.0, rel=1e-6)
-    assert found["conductance_n_ns"] == pytest.approx(80.0, rel=1e-6)
+@pytest.mark.parametrize("cells", [ASCENDING, ASCENDING[::-1]])
+def test_bench_recovers_the_model(cells):
+    found = results(deck_figures(cells))
+    assert found["code_error_na"] < 1e-6
+    assert found["conductance_ns"] == pytest.approx(20.0, rel=1e-9)
     assert found["load_p_ohm"] == pytest.approx(110.0, rel=1e-9)
-    assert found["cell_max_ua"] == pytest.approx(ASCENDING.max() * 1e6, rel=1e-9)
+    assert found["load_n_ohm"] == pytest.approx(120.0, rel=1e-9)
+    assert found["cell_max_ua"] == pytest.approx(cells.max() * 1e6, rel=1e-9)
+    assert found["cell_min_ua"] == pytest.approx(cells.min() * 1e6, rel=1e-9)
 
 
-def test_bench_names_the_worst_code(tmp_path):
-    found, _ = results(tmp_path, bench_run(tmp_path, offsets={(9, 1): 200e-9, (3, 0): -50e-9}))
-    assert found["code_error_na"] == pytest.approx(200.0, rel=1e-4)
-    assert (found["worst_code"], found["worst_output"]) == (9, 1)
+@pytest.mark.parametrize("offsets, worst", [({(9, 1): 200e-9, (3, 0): -50e-9}, (9, 1, 200.0)),
+                                            ({(9, 1): 50e-9, (3, 0): -200e-9}, (3, 0, 200.0))])
+def test_bench_names_the_worst_code(offsets, worst):
+    found = results(deck_figures(offsets=offsets))
+    assert found["code_error_na"] == pytest.approx(worst[2], rel=1e-6)
+    assert (found["worst_code"], found["worst_output"]) == worst[:2]
 
 
-def test_bench_fails_on_a_missing_figure(tmp_path):
-    figures = bench_run(tmp_path)
-    del figures["loaded_full_scale_ua"]
-    with pytest.raises(ValueError, match="loaded_full_scale_ua"):
-        results(tmp_path, figures)
+def test_bench_sees_a_factor_of_two_in_a_cell():
+    measured = deck_figures()
+    doubled = deck_figures(ASCENDING * np.where(np.arange(15) == 6, 2.0, 1.0))
+    for name in measured:
+        if name.startswith("code"):
+            measured[name] = doubled[name]
+    assert results(measured)["code_error_na"] == pytest.approx(ASCENDING[6] * 1e9, rel=1e-3)
 
 
-def test_bench_fails_on_a_figure_that_disagrees(tmp_path):
-    figures = bench_run(tmp_path)
-    figures["held_full_scale_ua"] += 0.5
-    with pytest.raises(ValueError, match="held_full_scale_ua"):
-        results(tmp_path, figures)
+@pytest.mark.parametrize("name", ["cell7_ua", "rout_meg", "code12_outn_ua", "code15_drop_p_v", "wrong_gates"])
+def test_bench_fails_on_a_missing_figure(name):
+    figures = deck_figures()
+    del figures[name]
+    with pytest.raises(ValueError, match=name):
+        results(figures)
 
 
-def test_bench_fails_on_a_garbled_figure(tmp_path):
-    figures = bench_run(tmp_path)
-    figures["held_full_scale_ua"] = float("nan")
+@pytest.mark.parametrize("value", [float("nan"), "garbled", float("inf")])
+def test_bench_fails_on_a_garbled_figure(value):
+    figures = deck_figures()
+    figures["code4_outp_ua"] = value
     with pytest.raises(ValueError):
-        results(tmp_path, figures)
+        results(figures)
 
 
-def test_bench_fails_on_a_garbled_record(tmp_path):
-    figures = bench_run(tmp_path)
-    path = tmp_path / "fit_loaded.txt"
-    lines = path.read_text().splitlines()
-    lines[40] = lines[40].replace(" ", " x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(ValueError):
-        results(tmp_path, figures)
+def test_bench_fails_when_the_deck_sum_disagrees():
+    figures = deck_figures()
+    figures["cell_sum_ua"] += 0.01
+    with pytest.raises(ValueError, match="cell_sum_ua"):
+        results(figures)
 
 
-def test_bench_fails_on_a_short_record(tmp_path):
-    figures = bench_run(tmp_path)
-    record(tmp_path, "fit_loaded.txt", LOADED_HOLDS[:-1], 3, ASCENDING, 80e-9, 110.0)
-    with pytest.raises(ValueError, match="clock edges"):
-        results(tmp_path, figures)
+def test_bench_fails_on_a_latch_in_the_wrong_state():
+    figures = deck_figures()
+    figures["wrong_gates"] = 2.0
+    with pytest.raises(ValueError, match="steering gates"):
+        results(figures)
+
+
+def test_bench_fails_on_a_dead_cell():
+    figures = deck_figures()
+    figures["cell3_ua"] = 0.0
+    figures["cell_sum_ua"] = sum(figures[f"cell{k}_ua"] for k in range(1, 16))
+    with pytest.raises(ValueError, match="no current"):
+        results(figures)
