@@ -158,7 +158,7 @@ if __name__ == "__main__":
         (HERE / f"ties_{name}.inc").write_text(ties(f"ties_{name}.inc", high, driven))
     (HERE / "unit_sizing.sp").write_text(unit_sizing("unit_sizing.sp"))
     (HERE / "codes_random.inc").write_text(random_codes("codes_random.inc", 1, [(8, 40)]))
-    # The whole-circuit search makes two or three comparisons of 136 calibration cycles from 1200 ns and
-    # then waits 32 cycles, so cal_done rises near 10.93 us or 15.28 us. Codes start ahead of both, and the
+    # The whole-circuit search makes two or three comparisons of 136 calibration cycles from 1168 ns and
+    # then waits 32 cycles, so cal_done rises near 10.90 us or 15.25 us. Codes start ahead of both, and the
     # last code is held from 15.39 us, so the cells' settled currents are read without switching.
     (HERE / "codes_top.inc").write_text(random_codes("codes_top.inc", 2, [(10800, 100), (15148, 60)]))

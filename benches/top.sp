@@ -26,10 +26,11 @@ vclk_two clk_mid1 clk_mid2 pulse(0 {vdd} 10801.975n 50p 50p 1.95n 4n 100)
 vclk_three clk_mid2 vss pulse(0 {vdd} 15149.975n 50p 50p 1.95n 4n 88)
 rclk clk_source clk 50
 
-* reset and start; the logic waits 32 cycles and begins the first comparison at 1200 ns
-vrst_n rst_n_source vss pwl(0 0 60n 0 60.1n {vdd})
+* Reset and start. cal_clk rises at 16 ns and every 32 ns after, so the logic leaves its reset on the
+* edge at 48 ns, samples cal_start first at 80 ns and begins the first comparison 34 cycles later, at 1168 ns.
+vrst_n rst_n_source vss pwl(0 0 10n 0 10.1n {vdd})
 rrst_n rst_n_source rst_n 1k
-vcal_start cal_start_source vss pwl(0 0 100n 0 100.1n {vdd})
+vcal_start cal_start_source vss pwl(0 0 60n 0 60.1n {vdd})
 rcal_start cal_start_source cal_start 1k
 
 .control

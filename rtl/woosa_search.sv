@@ -47,8 +47,23 @@ module woosa_search #(
             if (mask[i]) lowest_position = 4'(i);
     endfunction
 
+    // synchronisers
+    logic reset_meta_n, reset_n;
+    logic start_meta, start_synced, start_last;
+
+    // The reset is asserted at once and released on the second cal_clk edge after rst_n rises, so that
+    // every state flop leaves its reset in the same cycle.
+    always_ff @(posedge cal_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta_n <= 1'b0;
+            reset_n      <= 1'b0;
+        end else begin
+            reset_meta_n <= 1'b1;
+            reset_n      <= reset_meta_n;
+        end
+    end
+
     // state
-    logic       start_sampled, start_last;
     logic       waiting;
     logic [9:0] wait_count;
     logic       running;
@@ -124,7 +139,8 @@ module woosa_search #(
                 wait_count_next = wait_count + 10'd1;
             end
         end else if (!running) begin
-            if (start_sampled && !start_last) begin
+            // a start found during the wait, the search or the settle is ignored
+            if (start_synced && !start_last) begin
                 done_next    = !ANY_SEARCHED;
                 waiting_next = ANY_SEARCHED;
             end
@@ -203,9 +219,10 @@ module woosa_search #(
     end
 
     // registers
-    always_ff @(posedge cal_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            start_sampled <= 1'b0;
+    always_ff @(posedge cal_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            start_meta    <= 1'b0;
+            start_synced  <= 1'b0;
             start_last    <= 1'b0;
             waiting       <= 1'b0;
             wait_count    <= 10'd0;
@@ -229,8 +246,9 @@ module woosa_search #(
             cmp_clk       <= 1'b0;
             cal_done      <= 1'b0;
         end else begin
-            start_sampled <= cal_start;
-            start_last    <= start_sampled;
+            start_meta    <= cal_start;
+            start_synced  <= start_meta;
+            start_last    <= start_synced;
             waiting       <= waiting_next;
             wait_count    <= wait_count_next;
             running       <= running_next;

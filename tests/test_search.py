@@ -13,7 +13,7 @@ SNIPPET = ROOT / "benches" / "search_cosim.inc"
 TOP_VVP = "build/woosa_search_top.vvp"
 
 PERIOD = 32e-9
-T_START = 37 * PERIOD + 16e-9
+T_START = 38 * PERIOD + 16e-9
 
 # cal_clk cycles from the start of the first comparison
 COSIM_TIMES = {

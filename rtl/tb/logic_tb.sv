@@ -8,8 +8,8 @@ module logic_tb;
     parameter int SEEDED_RUNS = 6;
 
     localparam int REFERENCE = 54;
-    // cal_start is sampled, then its rising edge is found one cycle later
-    localparam int START_CYCLES = 2;
+    // cal_start passes two synchroniser flops, then its rising edge is found one cycle later
+    localparam int START_CYCLES = 3;
     localparam int SETTLE_CYCLES = 32;
     localparam logic [53:0] SEL_RESET = {9{6'b000001}};
 
@@ -143,14 +143,15 @@ module logic_tb;
         model_comparisons++;
     endtask
 
-    task automatic model_search();
+    // skip leaves out the first cycles, which the end of a previous search already covers
+    task automatic model_search(input int skip = 0);
         int   index, best, x, y;
         logic [5:0] above, members;
         logic decision;
 
         model_comparisons = 0;
         index = 0;
-        expect_idle(START_CYCLES - 1, 1'b1);
+        expect_idle(START_CYCLES - 1 - skip, 1'b1);
         model_done = 1'b0;
         expect_idle(WAIT_CYCLES, 1'b1);
 
@@ -221,7 +222,7 @@ module logic_tb;
         logic [5:0] group;
 
         #2;
-        if (checking && rst_n) begin
+        if (checking) begin
             want = expected.size() > 0 ? expected.pop_front() : idle_outputs();
             cycles++;
 
@@ -263,7 +264,10 @@ module logic_tb;
         cal_start = 1'b1;
         repeat (pulse_cycles) @(negedge cal_clk);
         cal_start = 1'b0;
+        finish_search();
+    endtask
 
+    task automatic finish_search();
         while (expected.size() > 0) @(negedge cal_clk);
         repeat (4) @(negedge cal_clk);
         if (sel !== model_sel)
@@ -284,6 +288,122 @@ module logic_tb;
         model_done = 1'b0;
         repeat (3) @(negedge cal_clk);
         rst_n = 1'b1;
+    endtask
+
+    // a start pulse of exactly one cycle that rises 5 ns after a rising edge
+    task automatic run_one_cycle_start(input string name);
+        run_name = name;
+        runs++;
+        answer_index = 0;
+
+        @(posedge cal_clk);
+        #5;
+        model_search();
+        cal_start = 1'b1;
+        #32 cal_start = 1'b0;
+        finish_search();
+    endtask
+
+    // Further one-cycle pulses during the wait, a comparison and the settle are ignored, and so is a level
+    // first sampled two edges before cal_done rises and held after it, which the logic finds in the last
+    // settle cycle. Nothing may start while that level is held.
+    task automatic run_second_start(input string name);
+        int total, cycle;
+
+        run_name = name;
+        runs++;
+        answer_index = 0;
+
+        @(negedge cal_clk);
+        model_search();
+        total = expected.size();
+        cal_start = 1'b1;
+        @(negedge cal_clk);
+        cal_start = 1'b0;
+
+        // after the check of edge k, k = total - expected.size(), and a pulse set now is sampled on edge k + 1
+        while (expected.size() > 0) begin
+            cycle = total - expected.size() + 1;
+            if (cycle == START_CYCLES + 2 || cycle == START_CYCLES + WAIT_CYCLES + 70
+                    || expected.size() == SETTLE_CYCLES / 2) begin
+                cal_start = 1'b1;
+                @(negedge cal_clk);
+                cal_start = 1'b0;
+            end else if (expected.size() == 2) begin
+                cal_start = 1'b1;
+                @(negedge cal_clk);
+            end else begin
+                @(negedge cal_clk);
+            end
+        end
+        repeat (WAIT_CYCLES + 8) @(negedge cal_clk);
+        cal_start = 1'b0;
+        finish_search();
+    endtask
+
+    // A start first sampled on the last edge before cal_done rises is found after the settle and starts a
+    // second search at once.
+    task automatic run_start_at_the_end(input string name);
+        int first;
+
+        run_name = name;
+        runs++;
+        answer_index = 0;
+
+        @(negedge cal_clk);
+        model_search();
+        first = model_comparisons;
+        cal_start = 1'b1;
+        @(negedge cal_clk);
+        cal_start = 1'b0;
+
+        while (expected.size() != 1) @(negedge cal_clk);
+        model_search(1);
+        model_comparisons += first;
+        cal_start = 1'b1;
+        @(negedge cal_clk);
+        cal_start = 1'b0;
+        finish_search();
+    endtask
+
+    // A reset in phase 1 of the first comparison, 7 ns after a rising edge, must reach every output at
+    // once. A start pulse while the reset is held is lost, and so is one sampled only on the second edge
+    // after the release, on which the logic still leaves its reset. The logic then stays idle until
+    // cal_start rises again.
+    task automatic run_reset_in_comparison(input string name);
+        run_name = name;
+        runs++;
+        answer_index = 0;
+
+        @(negedge cal_clk);
+        model_search();
+        cal_start = 1'b1;
+        @(negedge cal_clk);
+        cal_start = 1'b0;
+        repeat (START_CYCLES + WAIT_CYCLES + 30) @(posedge cal_clk);
+        #7 rst_n = 1'b0;
+        #1;
+        if (observed !== {SEL_RESET, 110'b0, 7'b1000000})
+            fail($sformatf("outputs 1 ns into the reset %h", observed));
+        expected.delete();
+        model_sel = SEL_RESET;
+        model_done = 1'b0;
+
+        @(negedge cal_clk);
+        cal_start = 1'b1;
+        @(negedge cal_clk);
+        cal_start = 1'b0;
+        @(posedge cal_clk);
+        #9 rst_n = 1'b1;
+        repeat (2) @(negedge cal_clk);
+        cal_start = 1'b1;
+        @(negedge cal_clk);
+        cal_start = 1'b0;
+        repeat (2 * WAIT_CYCLES + 20) @(negedge cal_clk);
+        if (answer_index != 0)
+            fail($sformatf("%0d strobes, expected none from the comparison that the reset ended",
+                           answer_index));
+        run_search({name, ", new start"}, 1);
     endtask
 
     // source currents in nA about 20 uA, index 54 the reference
@@ -349,6 +469,20 @@ module logic_tb;
         cal_start = 1'b0;
         repeat (2) @(negedge cal_clk);
         run_search("after reset", 200);
+
+        // start pulse timing
+        pattern = '{-5, 2, -9, 8, -7, 4};
+        set_currents(0);
+        run_one_cycle_start("one-cycle start");
+        pattern = '{5, -2, 9, 1, -7, 4};
+        set_currents(0);
+        run_second_start("second start during a search");
+        pattern = '{-5, -3, 9, 1, -7, 4};
+        set_currents(0);
+        run_start_at_the_end("start on the last settle edge");
+        pattern = '{6, -2, 9, 2, -7, 3};
+        set_currents(0);
+        run_reset_in_comparison("reset in a comparison");
 
         // seeded currents, ties frequent
         for (int run = 0; run < SEEDED_RUNS; run++) begin

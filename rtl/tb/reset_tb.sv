@@ -56,13 +56,15 @@ module reset_tb;
         end
         during_reset = unknown_bits(outputs);
 
+        // the logic leaves its reset on the second edge after the release, then runs four cycles
         #5 rst_n = 1'b1;
-        repeat (2) begin
+        after_reset = 0;
+        repeat (6) begin
             #11 cal_clk = 1'b1;
             #16 cal_clk = 1'b0;
             #5;
+            after_reset = unknown_bits(outputs) > after_reset ? unknown_bits(outputs) : after_reset;
         end
-        after_reset = unknown_bits(outputs);
 
         $display("unknown_at_power_up = %0d", at_power_up);
         $display("unknown_during_reset = %0d", during_reset);

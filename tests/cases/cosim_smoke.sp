@@ -2,9 +2,9 @@
 
 .param vdd=1.8
 .param period=32n
-* the start is sampled at 112 ns, the logic waits 33 cycles, and the first comparison begins on the edge
-* at 1200 ns
-.param t_start={37*period + 16n}
+* the logic leaves its reset on the edge at 112 ns and samples the start first at 144 ns, and the first
+* comparison begins 34 cycles later, on the edge at 1232 ns
+.param t_start={38*period + 16n}
 
 vvdd vdd 0 {vdd}
 * calibration clock: a digital source, since it drives only the event-driven logic

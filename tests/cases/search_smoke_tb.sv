@@ -296,7 +296,7 @@ module search_smoke_tb;
         start_count = small_monitor.comparisons;
         @(negedge cal_clk) start_small = 1'b1;
 
-        // idle through the bias wait, then the first reset exactly SMALL_WAIT + 2 cycles after the start
+        // idle through the bias wait, then the first reset exactly SMALL_WAIT + 3 cycles after the start
         waited = 0;
         while (!control_small[4] && waited < SMALL_WAIT + 10) begin
             @(negedge cal_clk);
@@ -305,11 +305,11 @@ module search_smoke_tb;
             // cal_done of the last search clears once the start edge is seen
             if (!control_small[4])
                 check_idle(sel_small, cal_a_small, cal_b_small, control_small,
-                           waited < 2 ? control_small[0] : 1'b0, "small waiting");
+                           waited < 3 ? control_small[0] : 1'b0, "small waiting");
         end
-        if (waited != SMALL_WAIT + 2)
+        if (waited != SMALL_WAIT + 3)
             fail($sformatf("first comparison %0d cycles after the start, expected %0d", waited,
-                           SMALL_WAIT + 2));
+                           SMALL_WAIT + 3));
         wait_done(1'b0, 4 * 136 + 10);
         start_small = 1'b0;
 
