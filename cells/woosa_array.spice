@@ -86,8 +86,7 @@ xo13 c13 vb vc vss woosa_unit
 xo14 c14 vb vc vss woosa_unit
 xo15 c15 vb vc vss woosa_unit
 
-* three dummies fill the 8 x 8 grid
+* two dummies fill the 7 x 9 grid
 xdummy0 vss vss vss vss woosa_unit
 xdummy1 vss vss vss vss woosa_unit
-xdummy2 vss vss vss vss woosa_unit
 .ends

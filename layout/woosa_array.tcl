@@ -192,16 +192,23 @@ rect metal1 9.9 4.8 10.26 5.235
 rect metal2 -11.0 -5.1 11.0 -4.1
 
 # placement by schematic instance, top row first; candidate xc(i) is on cell node c(4 + i div 6)
+# The reference is the centre slot, and every other slot has its point-symmetric partner on the same
+# cell node (or a dummy), so a linear gradient cancels within every position and every outer pair.
+set columns 7
+set rows 9
 set map {
-    xo15   xc7    xc47   xc21   xc5    xc51   xc33   xo14
-    xc31   xc39   xc29   xc27   xc15   xc17   xc11   xc41
-    xc13   xc53   xc3    xc37   xo13   xc19   xc45   xc25
-    xc23   xc49   xc35   xref   dummy  xc9    xc43   xc1
-    xc0    xc42   xc8    dummy  dummy  xc34   xc48   xc22
-    xc24   xc44   xc18   xo3    xc36   xc2    xc52   xc12
-    xc40   xc10   xc16   xc14   xc26   xc28   xc38   xc30
-    xo2    xc32   xc50   xc4    xc20   xc46   xc6    xo1
+    xo14   xc36   xc42   xo13   xc15   xc11   xo15
+    xc4    xc30   xc22   xc49   xc21   xc25   xc27
+    xc50   xc8    xc2    xc33   xc1    xc53   xc35
+    xc46   xc38   xc16   xc29   xc45   xc41   xc19
+    xc12   xc6    dummy  xref   dummy  xc7    xc13
+    xc18   xc40   xc44   xc28   xc17   xc39   xc47
+    xc34   xc52   xc0    xc32   xc3    xc9    xc51
+    xc26   xc24   xc20   xc48   xc23   xc31   xc5
+    xo1    xc10   xc14   xo3    xc43   xc37   xo2
 }
+set width [expr {$columns * $slot_width}]
+set top [expr {$rows * $slot_height}]
 
 # bus offsets in the column; the lines sit apart from each other, next to their pins
 set buses {}
@@ -217,22 +224,22 @@ set join_pitch 2.0
 set track_y0 46.6
 set track_pitch 0.5
 set left_end -33.0
-set right_end 400.0
-set join_y0 434.0
+set right_end [expr {$width + 24.0}]
+set join_y0 [expr {$top + 13.2}]
 
 load woosa_array
 set taps {}
 set lines {}
 set dummies 0
-for {set row 0} {$row < 8} {incr row} {
-    for {set column 0} {$column < 8} {incr column} {
-        set entry [lindex $map [expr {(7 - $row) * 8 + $column}]]
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        set entry [lindex $map [expr {($rows - 1 - $row) * $columns + $column}]]
         set x [expr {$column * $slot_width}]
         set y [expr {$row * $slot_height}]
-        if {$column < 4} {
+        if {$column < ($columns + 1) / 2} {
             set track [expr {3 * $column}]
         } else {
-            set track [expr {3 * (7 - $column)}]
+            set track [expr {3 * ($columns - 1 - $column)}]
         }
         switch -glob $entry {
             xc* {
@@ -268,21 +275,20 @@ for {set row 0} {$row < 8} {incr row} {
 }
 
 # guard ring
-set top [expr {8 * $slot_height}]
 set guard_x {-11.4}
-for {set column 0} {$column < 8} {incr column} {
+for {set column 0} {$column < $columns} {incr column} {
     lappend guard_x [expr {$column * $slot_width + 11.0}] [expr {$column * $slot_width + 33.0}]
 }
-lappend guard_x 387.4
+lappend guard_x [expr {$width + 11.4}]
 set count 0
 foreach x $guard_x {
     place woosa_guard_short guard_bottom$count $x -16.6
     place woosa_guard_short guard_top$count $x [expr {$top + 6.0}]
     incr count
 }
-for {set row 0} {$row < 8} {incr row} {
+for {set row 0} {$row < $rows} {incr row} {
     place woosa_guard guard_left$row -11.4 [expr {$row * $slot_height + 21.0}]
-    place woosa_guard guard_right$row 387.4 [expr {$row * $slot_height + 21.0}]
+    place woosa_guard guard_right$row [expr {$width + 11.4}] [expr {$row * $slot_height + 21.0}]
 }
 
 # vb, vc and vss straps: rows on metal2, joined on metal3 at the left edge
@@ -290,18 +296,18 @@ rect metal3 -27.0 -21.9 -24.0 [expr {$top + 2.1}]
 rect metal3 -29.0 0 -28.0 $top
 rect metal3 -31.0 0 -30.0 $top
 foreach y [list -16.6 [expr {$top + 6.0}]] {
-    rect metal2 -27.0 [expr {$y - 5.1}] 398.6 [expr {$y - 4.1}]
+    rect metal2 -27.0 [expr {$y - 5.1}] [expr {$width + 22.6}] [expr {$y - 4.1}]
     via2 -26.0 [expr {$y - 4.6}]
     via2 -25.0 [expr {$y - 4.6}]
 }
-for {set row 0} {$row < 8} {incr row} {
+for {set row 0} {$row < $rows} {incr row} {
     set y [expr {$row * $slot_height}]
-    rect metal2 -27.0 [expr {$y + 0.9}] 398.6 [expr {$y + 1.9}]
+    rect metal2 -27.0 [expr {$y + 0.9}] [expr {$width + 22.6}] [expr {$y + 1.9}]
     via2 -26.0 [expr {$y + 1.4}]
     via2 -25.0 [expr {$y + 1.4}]
-    rect metal2 -31.0 [expr {$y + 24.4}] 376.0 [expr {$y + 25.3}]
+    rect metal2 -31.0 [expr {$y + 24.4}] $width [expr {$y + 25.3}]
     via2 -30.5 [expr {$y + 24.85}]
-    rect metal2 -29.0 [expr {$y + 40.7}] 376.0 [expr {$y + 41.5}]
+    rect metal2 -29.0 [expr {$y + 40.7}] $width [expr {$y + 41.5}]
     via2 -28.5 [expr {$y + 41.1}]
 }
 pin_label vss metal3 -25.5 [expr {$top / 2.0}]
@@ -327,7 +333,7 @@ foreach line $lines {
 
 # cell nodes and calibration lines: a metal4 bus in each column that needs one, a metal3
 # jog from each pin, and metal3 joins above the top guard row
-for {set column 0} {$column < 8} {incr column} {
+for {set column 0} {$column < $columns} {incr column} {
     foreach bus $buses {
         set index [lsearch $buses $bus]
         set x [expr {$column * $slot_width + [dict get $bus_x $bus]}]
@@ -349,7 +355,7 @@ for {set column 0} {$column < 8} {incr column} {
 }
 foreach bus $buses {
     set join [expr {$join_y0 + [lsearch $buses $bus] * $join_pitch}]
-    rect metal3 4.0 [expr {$join - 0.2}] [expr {7 * $slot_width + 46.5}] [expr {$join + 0.2}]
+    rect metal3 4.0 [expr {$join - 0.2}] [expr {($columns - 1) * $slot_width + 46.5}] [expr {$join + 0.2}]
     pin_label $bus metal3 4.1 $join
 }
 

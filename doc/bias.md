@@ -1,6 +1,6 @@
 # Bias
 
-woosa_bias makes the two gate lines of the unit sources from the 20 uA reference. The reference flows into a copy of woosa_unit whose gate and drain are joined at the iref pin, so the pin settles at the gate voltage at which a unit sinks exactly 20 uA (about 0.94 V). A buffer copies that voltage onto vb, which carries the gates of the 61 sources and three dummies, the integrator's two bias devices and the wiring, about 0.7 nF in the conversion state. A replica of the unit's stack sets the cascode gate line vc. The copy sees the same vb and vc as the array, so its cascode node and drain bias match a unit, and the unit current equals iref apart from the buffer's offset and the mismatch between the copy and the array. Both errors scale every unit alike.
+woosa_bias makes the two gate lines of the unit sources from the 20 uA reference. The reference flows into a copy of woosa_unit whose gate and drain are joined at the iref pin, so the pin settles at the gate voltage at which a unit sinks exactly 20 uA (about 0.94 V). A buffer copies that voltage onto vb, which carries the gates of the 61 sources and two dummies, the integrator's two bias devices and the wiring, about 0.7 nF in the conversion state. A replica of the unit's stack sets the cascode gate line vc. The copy sees the same vb and vc as the array, so its cascode node and drain bias match a unit, and the unit current equals iref apart from the buffer's offset and the mismatch between the copy and the array. Both errors scale every unit alike.
 
 ## Buffer
 
