@@ -4,6 +4,7 @@ WOOSA error charge and delay of code steps around mid code
 .include core.inc
 .include ties_conversion.inc
 .include fixture.inc
+.options klu
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0

@@ -18,6 +18,7 @@ rclk clk_source clk 50
 * value comes after every slow tail
 vcode code vss pwl(0 0 8n 0 8.1n {vdd} 56n {vdd} 56.1n 0)
 .include code_bus.inc
+.options klu
 
 .control
 set num_threads=1
