@@ -161,4 +161,4 @@ if __name__ == "__main__":
     # The whole-circuit search makes two or three comparisons of 136 calibration cycles from 1168 ns and
     # then waits 32 cycles, so cal_done rises near 10.90 us or 15.25 us. Codes start ahead of both, and the
     # last code is held from 15.39 us, so the cells' settled currents are read without switching.
-    (HERE / "codes_top.inc").write_text(random_codes("codes_top.inc", 2, [(10800, 100), (15148, 60)]))
+    (HERE / "codes_top.inc").write_text(random_codes("codes_top.inc", 2, [(10876, 46), (15228, 40)]))

@@ -18,12 +18,14 @@ acal_clk cal_rate cal_clk_dig cal_clock
 iref vss iref 20u
 cpin iref vss 2p
 
-* The conversion clock runs in three windows: reset and the start of the search, and around the two times
-* at which cal_done can rise (after two or three comparisons), through the code sequence. The gate is
-* closed between the windows, and stopping the source there saves four breakpoints every period.
-vclk_start clk_source clk_mid1 pulse(0 {vdd} 1.975n 50p 50p 1.95n 4n 50)
-vclk_two clk_mid1 clk_mid2 pulse(0 {vdd} 10801.975n 50p 50p 1.95n 4n 100)
-vclk_three clk_mid2 vss pulse(0 {vdd} 15149.975n 50p 50p 1.95n 4n 88)
+* The conversion clock runs in three windows: ten periods through reset, which load the latches, and from
+* five periods before each of the two times at which cal_done can rise (10.90 us after two comparisons,
+* 15.25 us after three) through a code sequence. The gate is closed between the windows, and stopping the
+* source there saves four breakpoints every period. The last window ends before 15.42 us, so the settled
+* cells are read with no clock edge.
+vclk_start clk_source clk_mid1 pulse(0 {vdd} 1.975n 50p 50p 1.95n 4n 10)
+vclk_two clk_mid1 clk_mid2 pulse(0 {vdd} 10877.975n 50p 50p 1.95n 4n 46)
+vclk_three clk_mid2 vss pulse(0 {vdd} 15229.975n 50p 50p 1.95n 4n 47)
 rclk clk_source clk 50
 
 * Reset and start. cal_clk rises at 16 ns and every 32 ns after, so the logic leaves its reset on the
@@ -60,7 +62,7 @@ save vdd xdut.p xdut.q xdut.line_a xdut.line_b clk cal_done cmp_clk cmp_out cala
 + @m.xdut.xint.xmx1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint.xmx2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xint.xmx3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint.xmx4.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xint.xmclpa.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint.xmclpb.msky130_fd_pr__nfet_01v8[id]
-tran 1n 15500n 0 4n
+tran 1n 15500n 0 16n
 
 * cells at their steering pairs in the last 80 ns, with the bias long settled and the last code held
 let cell1_now = @m.xdut.xsteer1.xmp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xsteer1.xmn.msky130_fd_pr__nfet_01v8[id]
