@@ -61,7 +61,8 @@ rint_rst int_rst_source int_rst 1k
 rint_swap int_swap_source int_swap 1k
 rint_chop int_chop_source int_chop 1k
 rcmp_clk cmp_clk_source cmp_clk 1k
-.options klu
+* Every operating point of this bench needs gmin stepping, so the direct Newton attempt is skipped.
+.options klu noopiter
 
 .control
 set num_threads=1
@@ -73,10 +74,7 @@ set sink_a = "(abs(@m.xint.xmka.msky130_fd_pr__pfet_01v8[id]) + (((v(p) - v(line
 set sink_b = "(abs(@m.xint.xmkb.msky130_fd_pr__pfet_01v8[id]) + (((v(q) - v(line_b)) gt 0) - ((v(q) - v(line_b)) lt 0)) * abs(@m.xint.xmx2.msky130_fd_pr__nfet_01v8[id]) + (((v(p) - v(line_b)) gt 0) - ((v(p) - v(line_b)) lt 0)) * abs(@m.xint.xmx4.msky130_fd_pr__nfet_01v8[id]) - abs(@m.xint.xmclpb.msky130_fd_pr__nfet_01v8[id]))"
 
 * candidate minus reference, taken with the candidate on each line in turn, so that the lines' own leakage
-* and any error of the line measurement cancel
-alterparam trim=0
-alterparam candidate_x=1
-reset
+* and any error of the line measurement cancel. The deck starts with no trim and the candidate as X.
 op
 let split = ($sink_a - $sink_b) * 1e9
 let reference_ua = $sink_b * 1e6
@@ -129,8 +127,10 @@ foreach x 1 0
     set error_now = "$&error_na"
     set error{$case} = "$&error_na"
 
+    * The step may grow to one cycle between the chopper edges, where P and Q only ramp. The earlier 4 ns
+    * limit held over half of the time points at that limit, and lifting it moved no figure by 0.002 mV.
     save p q cmp_out
-    tran 1n 4352n 0 4n
+    tran 1n 4352n 0 32n
     let differential = v(q) - v(p)
     meas tran strobe_v find differential at=4222n
     meas tran phase1_v find differential at=2174n
