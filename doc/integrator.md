@@ -85,6 +85,21 @@ Rows cal_decision and cal_known_answer, 10 samples a corner.
 
 An ideal 2 pF pair would give 41 mV at 20 nA. The extracted lines carry about 400 fF each, and the line charge that changes sides at the swap scales the result to about 60 % of that. On the schematic array, whose lines carried no wire load, the same bench gave 61 to 80 mV of separation. The phase-1 differential scatters with the load-pair mismatch that the chopper has not yet cancelled at the phase boundary. The stress case with the load pair 600 nA apart is in the stress record.
 
+#### Simulation time
+
+The bench runs 30 times in CI, and 30 more when the static_chopper fault reruns it, so its step control is chosen for speed. Its four transients take about 90 % of its CPU time, and the two line measurements, the four trim checks and the re-reads of the netlist the rest. With the earlier maximum step of 4 ns, 1000 of the 1903 time points of one comparison (case 1 at typical) sat at that limit, between chopper edges where P and Q only ramp. The maximum step is now 32 ns (one cal_clk cycle), so the step grows there. Most of the remaining points fall within 10 ns of one of the 33 chopper edges, where the chopper's break-before-make generator switches, and these are left to the truncation error control. Every operating point of the bench needed gmin stepping, so the direct Newton attempt is skipped (noopiter), and the reset before the first line measurement, which re-read the netlist with its default parameters, is gone. Circuit, stimulus and tolerances are unchanged.
+
+The runs below are `signoff sim signoff/woosa.toml cal --corner CORNER --samples 0` and, for the two mismatch samples, `--samples 2`, with the deck of commit 3e2b9e7 (4 ns) and with the present one. The CPU time is the user time of the whole command on a machine that other simulations shared, so it varies by some tens of percent from run to run. The two composed typical decks, run side by side with plain ngspice, took 55.8 s and 37.2 s. The largest change is that of any figure in mV (strobe, margin and phase 1 of each case, separation, margin), and every run kept wrong = 0, same_sign = 0 and the same trim errors.
+
+| Run | CPU before (s) | CPU after (s) | margin_mv before | margin_mv after | Largest change (mV) |
+|---|---|---|---|---|---|
+| typical | 109.3 | 66.1 | 24.5332 | 24.5331 | 0.0002 |
+| slow_cold | 93.0 | 72.0 | 22.5791 | 22.5784 | 0.0015 |
+| fast_hot | 105.4 | 62.2 | 26.4122 | 26.4122 | 0.0002 |
+| typical, samples 1 and 2 (both) | 186.4 | 92.5 | 24.5375, 24.2314 | 24.5390, 24.2309 | 0.0018 |
+
+The CI figures in the table above were taken with the 4 ns deck.
+
 Figures from an earlier scratch deck (two 40/20 um sources under a 10/0.5 um cascode, 0.3 pF lines), at tt unless stated. They have not been taken again with the cal bench.
 
 | Figure | Value |

@@ -38,20 +38,64 @@ A unit's density is flat at about 1.46 pA/rtHz from 100 kHz to 1 MHz at typical 
 
 ## Comparator offset (benches/comparator_offset.sp)
 
-Sixteen woosa_comparator instances see one differential ramp. Each input has its own 1 kohm from the ramp source and 2 pF of cap_mim_m3_1 to vss, as an integrator node has, each strobe input has its own 1 kohm from a pulse source with 100 ps edges, and each output carries 1 Mohm, as in the cal testbench. Each copy draws its own mismatch when samples are on. The SR latches start with q low and qb high, so every output starts low.
+Sixteen woosa_comparator instances are measured at once, each with its own pair of input sources. Each input reaches its comparator through its own 1 kohm with 2 pF of cap_mim_m3_1 to vss, as an integrator node has, each strobe input has its own 1 kohm from one pulse source with 100 ps edges and a 10 ns period (rising at 4 ns, high for 5 ns), and each output carries 1 Mohm, as in the cal testbench. Each copy draws its own mismatch when samples are on. The SR latches start with q low and qb high, so every output starts low.
 
-The common mode of the ramp is the reset level of a woosa_integrator, taken from an operating point before the transient. That integrator sits in reset with woosa_bias and a woosa_candidate on each line, and its common-mode feedback holds P and Q at that level while integrating. The ramp runs from -12 mV to +12 mV over 240 strobes of 10 ns, 0.1 mV a strobe. The deck reads every output 1 ns after the strobe falls, while the SR latch holds the decision. A copy's offset is the input (inp less inn) midway between its last low and first high decision, taken from its number of low decisions. In the core inp is Q and inn is P, so the offset is in terms of Q - P.
+The input common mode is the reset level of a woosa_integrator, taken from an operating point before the transients. That integrator sits in reset with woosa_bias and a woosa_candidate on each line, and its common-mode feedback holds P and Q at that level while integrating. In the core inp is Q and inn is P, so the offset is in terms of Q - P.
 
-A 10 ns strobe leaves 5 ns of precharge, two and a half time constants of the 1 kohm and 2 pF inputs. Copies of the deck run with plain ngspice outside signoff, at typical with mismatch sample 1, gave offsets within 0.1 mV of each other with 16 ns and 32 ns strobes, and within 0.2 mV of the 10 ns deck. Close to its threshold a copy can decide high, low and then high on three successive strobes, and the midpoint from the count of low decisions lies in the middle of that. The run fails if a copy decides high at the first strobe, is not high at the last, or toggles over more than 0.4 mV. Close to the threshold the output also dips to vss for about 0.5 ns after the strobe edge before it settles to the same decision, because the SR latch sees both of its inputs low for a moment.
+Each copy's offset is found by bisection. Every step is a short transient from the operating point in which each copy sees its own differential input, set between steps by altering its two sources. The first two steps put every copy at -12 mV and then at +12 mV for one strobe. Each copy must decide low at the bottom of the range and high at the top, and every output must be at a logic level when it is read. Otherwise the deck prints a line that starts with "error" and leaves out its figures, so the run fails. Ten halvings follow, from 24 mV down to 0.023 mV. Each is a transient of two strobes, of which only the second decides, and the output is read 1 ns after that strobe falls, while the SR latch holds the decision. A copy's offset is the middle of its last interval, so it is resolved to 0.023 mV (offset_resolution_mv).
+
+The first strobe after the operating point decides without the kickback that an earlier decision leaves on the inputs after 5 ns of precharge (two and a half time constants of the input network). In copies of the deck run with plain ngspice outside signoff (typical, mismatch sample 1), the first strobe's offsets differed from the second strobe's by up to 0.24 mV, while the second and third strobes agreed within one interval. Close to its threshold a copy's decision also depends on its earlier decisions. At any one input from -2.175 to -2.025 mV, copy 4 of that sample decided high, high, high, low, high and high on six successive strobes.
+
+The decision depends on the charge that each strobe edge moves, so the truncation error tolerance sets the numerical floor. With ngspice's default trtol of 7, single offsets moved by up to 0.12 mV against a run at a tenth of reltol. The deck therefore runs with trtol = 0.7, while halving the maximum step (0.5 ns) changed nothing. Every operating point of the deck needs gmin stepping, so the direct Newton attempt is skipped (noopiter).
 
 | Figure | Unit | Meaning |
 |---|---|---|
-| input_cm_v | V | common mode of the ramp |
+| input_cm_v | V | input common mode |
 | offset_mean_mv | mV | mean offset of the sixteen copies |
 | offset_sigma_mv | mV | their standard deviation (n - 1) |
 | offset_max_mv | mV | largest offset magnitude |
+| offset_resolution_mv | mV | widest final interval of the bisection |
 
-The ramp step limits the resolution to 0.1 mV. Without mismatch every copy flips at the same strobe, which gives a mean of plus or minus 0.05 mV and a standard deviation that prints as about 1e-17 mV.
+Without mismatch every copy ends in the same interval, which gives a mean of plus or minus 0.012 mV and a standard deviation of 0.
+
+### Numerical floor
+
+A copy of the deck with a 0.25 ns maximum step and reltol = 1e-4 (a tenth of the default, which also tightens the truncation error tolerance tenfold) was run with `signoff sim` as bench comparator_offset_floor of a scratch configuration that included signoff/woosa.toml, at typical with `--samples 2`. Its mean and standard deviation were within 0.003 mV of the deck's in both samples. Ten of the 32 copies ended one interval (0.023 mV) away, so offset_max_mv of sample 2 moved by that much, and every other copy ended in the same interval. The floor run took 67 s of CPU a sample.
+
+### Against the ramp deck
+
+The deck of commit 3e2b9e7 swept one differential ramp of 0.1 mV a strobe over 240 strobes (2.4 us in one transient) and took each copy's offset from its number of low decisions, at a resolution of 0.1 mV. Both decks were run with `signoff sim signoff/woosa.toml comparator_offset --corner typical --samples 2`. The table lists each copy's offset in mV, with the floor run beside the bisection deck.
+
+| Copy | Sample 1, ramp | Sample 1, bisection | Sample 1, floor | Sample 2, ramp | Sample 2, bisection | Sample 2, floor |
+|---|---|---|---|---|---|---|
+| 1 | -0.15 | -0.223 | -0.223 | -1.35 | -1.395 | -1.418 |
+| 2 | 2.15 | 2.121 | 2.121 | -2.05 | -1.980 | -1.957 |
+| 3 | -2.85 | -2.895 | -2.895 | -0.85 | -0.809 | -0.809 |
+| 4 | -2.05 | -2.098 | -2.121 | -1.75 | -1.723 | -1.723 |
+| 5 | -1.05 | -1.066 | -1.043 | -0.35 | -0.316 | -0.340 |
+| 6 | -3.35 | -3.316 | -3.316 | 1.55 | 1.559 | 1.559 |
+| 7 | -0.35 | -0.434 | -0.434 | 2.25 | 2.191 | 2.215 |
+| 8 | -2.45 | -2.473 | -2.496 | -1.95 | -2.145 | -2.168 |
+| 9 | -6.35 | -6.270 | -6.270 | -0.85 | -0.879 | -0.879 |
+| 10 | -0.85 | -0.832 | -0.809 | 0.15 | 0.176 | 0.176 |
+| 11 | 0.55 | 0.457 | 0.457 | -0.75 | -0.715 | -0.715 |
+| 12 | 0.85 | 0.785 | 0.785 | 0.75 | 0.715 | 0.715 |
+| 13 | -0.15 | -0.199 | -0.199 | -0.85 | -0.879 | -0.879 |
+| 14 | -1.35 | -1.277 | -1.277 | -0.75 | -0.785 | -0.785 |
+| 15 | 3.15 | 3.223 | 3.223 | 1.75 | 1.699 | 1.699 |
+| 16 | -0.95 | -1.066 | -1.066 | 1.05 | 1.043 | 1.020 |
+| mean | -0.95 | -0.973 | -0.973 | -0.25 | -0.265 | -0.268 |
+| standard deviation | 2.247 | 2.231 | 2.233 | 1.355 | 1.354 | 1.357 |
+| largest magnitude | 6.35 | 6.27 | 6.27 | 2.25 | 2.19 | 2.21 |
+
+Single copies differ by 0.06 mV rms and by at most 0.12 mV in sample 1 and 0.20 mV (copy 8) in sample 2. The ramp deck ran at the default trtol, whose floor is of that size, and counted the low decisions of a copy that toggled near its threshold. The offset that the model bench takes, the mean and the standard deviation added in power, is 2.439 mV from the ramp and 2.434 mV from the bisection in sample 1, and 1.377 and 1.379 mV in sample 2.
+
+The CPU time is the user time of the whole `signoff sim` command, on a machine that other simulations shared.
+
+| Run | Ramp deck | Bisection deck |
+|---|---|---|
+| typical, no mismatch | 100.1 s | 31.1 s |
+| typical, samples 1 and 2 (both) | 235.6 s | 66.7 s |
 
 ## Results
 
@@ -85,12 +129,14 @@ The bias noise rises by half with mismatch, while the units' noise stays within 
 
 ### Comparator offset
 
+These figures come from the bisection deck, run as `signoff sim signoff/woosa.toml comparator_offset --corner CORNER`, and with `--samples 2` for the two samples.
+
 | Run | input_cm_v | offset_mean_mv | offset_sigma_mv | offset_max_mv |
 |---|---|---|---|---|
-| comparator_offset, typical | 0.937 | 0.05 | 0 | 0.05 |
-| comparator_offset, slow_cold | 0.762 | -0.05 | 0 | 0.05 |
-| comparator_offset, fast_hot | 1.097 | 0.05 | 0 | 0.05 |
-| comparator_offset, typical, sample 1 | 0.925 | -0.95 | 2.25 | 6.35 |
-| comparator_offset, typical, sample 2 | 0.920 | -0.25 | 1.35 | 2.25 |
+| comparator_offset, typical | 0.937 | -0.012 | 0 | 0.012 |
+| comparator_offset, slow_cold | 0.762 | 0.012 | 0 | 0.012 |
+| comparator_offset, fast_hot | 1.097 | -0.012 | 0 | 0.012 |
+| comparator_offset, typical, sample 1 | 0.925 | -0.973 | 2.231 | 6.270 |
+| comparator_offset, typical, sample 2 | 0.920 | -0.265 | 1.354 | 2.191 |
 
-The 32 copies of the two samples have a standard deviation of about 1.9 mV. The mismatch runs took about 1.7 minutes each at typical, and the run at slow_cold 1.3 minutes. The offset was not run with mismatch at slow_cold or fast_hot.
+The 32 copies of the two samples have a standard deviation of about 1.9 mV. The runs took 28 to 31 s of CPU without mismatch and about 33 s a sample with it. The offset was not run with mismatch at slow_cold or fast_hot.
