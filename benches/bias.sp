@@ -13,8 +13,10 @@ rclk clk vss 1k
 vcode code vss 0
 .include code_bus.inc
 
-* conversion state, with candidate 0 of position 0 opened at 3 us and closed again at 8 us
-vsel sel_source vss pwl(0 {vdd} 3u {vdd} 3.0002u 0 8u 0 8.0002u {vdd})
+* conversion state, with candidate 0 of position 0 opened at 1 us and closed again at 4 us. The bias
+* recovers in about 0.5 us, so each side is held six times as long, and the reference means of its last
+* 0.5 us come after the tail.
+vsel sel_source vss pwl(0 {vdd} 1u {vdd} 1.0002u 0 4u 0 4.0002u {vdd})
 rsel sel_source sel0 1k
 rcala cala54 vss 1k
 rcalb calb0 vss 1k
@@ -59,17 +61,17 @@ destroy all
 
 * kick: unit current of cell 1 at its steering switches
 save @m.xdut.xsteer1.xmp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsteer1.xmn.msky130_fd_pr__nfet_01v8[id] xdut.vb xdut.xbias.sense
-tran 5n 13u 0 5n
+tran 5n 7u 0 5n
 let unit = @m.xdut.xsteer1.xmp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xsteer1.xmn.msky130_fd_pr__nfet_01v8[id]
-meas tran unit_open avg unit from=7.5u to=8u
-meas tran unit_closed avg unit from=12.5u to=13u
-let open_error = abs(unit / unit_open - 1) * (time gt 3u) * (time lt 8u)
-let close_error = abs(unit / unit_closed - 1) * (time gt 8u)
+meas tran unit_open avg unit from=3.5u to=4u
+meas tran unit_closed avg unit from=6.5u to=7u
+let open_error = abs(unit / unit_open - 1) * (time gt 1u) * (time lt 4u)
+let close_error = abs(unit / unit_closed - 1) * (time gt 4u)
 * last time outside 0.1 %, or the event itself when the current never leaves the band
 let open_last = vecmax((open_error gt 1e-3) * time)
 let close_last = vecmax((close_error gt 1e-3) * time)
-let open_us = max(open_last - 3u, 0) * 1e6
-let close_us = max(close_last - 8u, 0) * 1e6
+let open_us = max(open_last - 1u, 0) * 1e6
+let close_us = max(close_last - 4u, 0) * 1e6
 let kick_recovery_us = max(open_us, close_us)
 let open_peak_pct = vecmax(open_error) * 100
 let close_peak_pct = vecmax(close_error) * 100
