@@ -47,7 +47,7 @@ The bias draws 96 uA from vdd at typical (0.17 mW) besides the reference, and 92
 
 ## Testbenches
 
-benches/bias.sp runs woosa_core in the conversion state, every position on candidate 0, lines clamped and no clock. It measures the unit current of cell 1 as the sum of the drain currents of its two steering switches, which are outside the array. The kick opens the select switch of candidate 0 at 1 us, so its drain collapses, and closes it at 4 us, so it recovers. kick_recovery_us is the later of the two times from the switch edge to the last sample outside 0.1 % of the current's average 2.5 to 3 us after the edge. The bench held each side for 5 us until the CI time was cut. At typical without mismatch the shorter hold gives 0.446 us for the opening and 0.381 us for the closing, against 0.444 and 0.381 us with the 5 us holds (`signoff sim signoff/woosa.toml bias --corner typical` on scratch copies of the two decks), and it takes 68 s of CPU instead of about 190 s. A maximum step of 20 ns instead of 5 ns moved the closing figure by 0.05 us, so the step stays at 5 ns. For the loop gain the bench opens xrsense (1e12 ohm), drives the gate of xm2 through 1 F from an ac source and takes -v(vb)/v(sense) with the full load on vb. A unit outside the array, on the real vb and vc with its drain held at 0.70 V, gives the output resistance at 10 Hz.
+benches/bias.sp runs woosa_core in the conversion state, every position on candidate 0, lines clamped and no clock. It measures the unit current of cell 1 as the sum of the drain currents of its two steering switches, which are outside the array. The kick opens the select switch of candidate 0 at 1 us, so its drain collapses, and closes it at 4 us, so it recovers. kick_recovery_us is the later of the two times from the switch edge to the last sample outside 0.1 % of the current's average 2.5 to 3 us after the edge. The bench held each side for 5 us until the CI time was cut. At typical without mismatch the shorter hold gives 0.446 us for the opening and 0.381 us for the closing, against 0.444 and 0.381 us with the 5 us holds (`signoff sim signoff/woosa.toml bias --corner typical` on scratch copies of the two decks), and it took 68 s of CPU, where the 5 us deck took about 190 s a run in the loaded sign-off run of commit 3e2b9e7. A maximum step of 20 ns instead of 5 ns moved the closing figure by 0.05 us, so the step stays at 5 ns. For the loop gain the bench opens xrsense (1e12 ohm), drives the gate of xm2 through 1 F from an ac source and takes -v(vb)/v(sense) with the full load on vb. A unit outside the array, on the real vb and vc with its drain held at 0.70 V, gives the output resistance at 10 Hz.
 
 benches/startup.sp starts from the state that reset leaves: candidate 0 selected at every position, every calibration switch off, int_en low and clk_en high, with no conversion clock. Supply and reference ramp together over 1 us. At 3 us the bench applies the first comparison's reset pattern (int_en and int_rst high, the reference on line a, candidate 0 on line b and sel0 low) and holds it. t_settle_us is the later of the times from the end of the ramp until the unit current of cell 1 stays within 1 % and the integrator common mode (P + Q) / 2 stays within 10 mV of its value at 24 to 25 us.
 
