@@ -52,8 +52,16 @@ benches/fit.py runs the deck through the sign-off header and netlist, computes t
 
 ## Conductance of the earlier transient testbench
 
-The earlier testbench took the cell currents and the conductance from a transient with the outputs held through 1 mohm, stepping the held level by 30 mV and reading the last 4 ns of an 8 ns hold. It gave 29 to 88 nS per cell, while the cm_sensitivity row implies about 15 nS (0.0073 % of full scale over 100 mV at fast_hot). The transient figure was wrong. The circuit had not settled by the end of the hold, as the testbench's own settle_drift_na showed (up to 21.6 nA between the last two periods of a hold at slow_cold), so the step of the output current held a transient that has nothing to do with the cells' resistance. The same 30 mV step taken from two operating points of the fit deck at typical, without mismatch, moves the fifteen cells by 2.9 nA, 6.4 nS per cell. The cells' currents also came from the same held run as the sweep, so the comparison only checked the n g R term. Both faults went with the transient.
+The earlier testbench took the cell currents and the conductance from a transient with the outputs held through 1 mohm, stepping the held level by 30 mV and reading the last 4 ns of an 8 ns hold. It gave 29 to 88 nS per cell, while the cm_sensitivity row implies about 15 nS (0.0073 % of full scale over 100 mV at fast_hot). The transient figure was wrong. The circuit had not settled by the end of the hold, as the testbench's own settle_drift_na showed (up to 21.6 nA between the last two periods of a hold at slow_cold), so the step of the output current held a transient that has nothing to do with the cells' resistance. The same 30 mV step taken from two operating points of a scratch copy of the fit deck (outputs held, cell nodes free, code 15) at typical without mismatch moves the fifteen cells by 2.9 nA, 6.4 nS per cell. The cells' currents also came from the same held run as the sweep, so the comparison only checked the n g R term. Both faults went with the transient.
 
 ## Results
 
-RESULTS_PENDING
+The figures below come from `signoff sim signoff/woosa.toml fit --corner CORNER` on commit 4ab7fdd, which runs the row's two samples (seeds 1 and 2) with the array extracted and the other blocks as schematics. Each value is the range over the two samples.
+
+| Corner | code_error_na | worst code, output | rout_meg | full_scale_ua | load_p_ohm | load_n_ohm |
+|---|---|---|---|---|---|---|
+| typical | 1.72 to 1.99 | 4 and 8, outp and outn | 67.4 to 70.3 | 296.65 to 299.85 | 101.9 to 104.0 | 108.6 to 109.9 |
+| slow_cold | 17.6 to 19.4 | 15, outp | 137.7 to 143.2 | 295.84 to 299.79 | 112.2 to 114.5 | 119.6 to 121.0 |
+| fast_hot | 5.56 to 5.80 | 15, outp | 47.7 to 48.4 | 297.02 to 299.86 | 92.8 to 94.7 | 98.9 to 100.0 |
+
+At slow_cold the model's full scale is about 19 nA above the transistors'. That is 1.3 nA a cell, about three times what the small-signal conductance gives for the 70 mV between the held cell node and the cell node at full scale, so the cells' large-signal conductance between those two points is higher than the small-signal figure at the lowest output. Its source was not traced further. Without mismatch at typical the row gives 1.82 nA, and the run takes about a minute of CPU, against 7 to 8 minutes for the earlier transient testbench.
