@@ -64,4 +64,4 @@ The figures below come from `signoff sim signoff/woosa.toml fit --corner CORNER`
 | slow_cold | 17.6 to 19.4 | 15, outp | 137.7 to 143.2 | 295.84 to 299.79 | 112.2 to 114.5 | 119.6 to 121.0 |
 | fast_hot | 5.56 to 5.80 | 15, outp | 47.7 to 48.4 | 297.02 to 299.86 | 92.8 to 94.7 | 98.9 to 100.0 |
 
-At slow_cold the model's full scale is about 19 nA above the transistors'. That is 1.3 nA a cell, about three times what the small-signal conductance gives for the 70 mV between the held cell node and the cell node at full scale, so the cells' large-signal conductance between those two points is higher than the small-signal figure at the lowest output. Its source was not traced further. Without mismatch at typical the row gives 1.82 nA, and the run takes about a minute of CPU, against 7 to 8 minutes for the earlier transient testbench.
+At slow_cold the model's full scale is about 19 nA above the transistors'. That is 1.3 nA a cell, well inside the row's limit but more than the small-signal conductance (7 nS) gives for any likely move of the cell node between the held level and full scale. Its source was not traced further. Without mismatch at typical the row gives 1.82 nA, and the run takes about a minute of CPU, against 7 to 8 minutes for the earlier transient testbench.
