@@ -292,13 +292,73 @@ saturated), that the cross-coupled load cannot latch, start-up within 4.3 us, an
        cal_start or rst_n release that is not synchronous to cal_clk can put a metastable value into the
        search state.
      - medium
-     - None in the RTL. The datasheet requires both to be synchronous to cal_clk, as the system's
-       calibration controller provides them. The logic bench drives them so.
-     - Datasheet, Ports. Logic bench.
+     - cal_start passes a two-flop synchroniser before the edge detection, which adds one cycle. rst_n is
+       asserted asynchronously and released through a two-flop reset synchroniser that resets every other
+       register. A cal_start found during the wait, the search or the settle is ignored, as
+       ``doc/logic.md`` states. The flow times the synchronised reset as recovery and removal.
+     - Logic bench cases one-cycle start, second start during a search, start on the last settle edge and
+       reset in a comparison; reset test; flow rows; whole-circuit run (row function).
    * - 33
      - A unit source drawn with a short cascode keeps the cm_sensitivity row (0.031 % at 19 Mohm, against
        0.05 %), so no row would see an output resistance below the plan's 30 Mohm.
      - medium
-     - The model bench prints the output resistance that it takes from the array's mismatch run, and the
-       project row unit_output_resistance holds it to 30 Mohm.
+     - The project row unit_output_resistance holds the output resistance that the model takes to 30 Mohm.
+       It is the small-signal figure at the lowest output, through each cell's own steering switch, from
+       the array testbench.
      - Row unit_output_resistance; fault short_cascode.
+   * - 34
+     - The fit testbench took the conductance from a 30 mV step of the held outputs in a transient, read
+       4 ns later, before the circuit had settled (up to 21.6 nA of drift between periods), so it gave 29 to
+       88 nS per cell where the cm_sensitivity row implies about 15 nS. It also took the cells from the same
+       held run as the sweep, so model_agreement compared only the n g R term.
+     - medium
+     - The fit testbench runs operating points and one small-signal analysis. It takes the model's own
+       inputs as the array and load testbenches take them (cells with the node held at vcm less the
+       switch's drop, output resistance at the lowest output, loads at full scale), then a loaded DC sweep,
+       in one draw (``doc/fit.md``).
+     - Row model_agreement; ``tests/test_static.py``.
+   * - 35
+     - unit_output_resistance was a secant over 100 mV above the lowest output (63.5 Mohm at fast_hot),
+       with the cell node held at an assumed level, while the small-signal figure at the lowest drain is
+       lower.
+     - medium
+     - The array testbench lets the cell nodes go and holds a common output at the lowest output through
+       each cell's steering switch, and takes the small-signal resistance at 1 Hz. The model takes that
+       figure.
+     - Row unit_output_resistance (array testbench at every corner); fit testbench, which measures it the
+       same way in the core.
+   * - 36
+     - The reference sat at row 4, column 3 of the 8 x 8 grid, half a pitch from the centre in x and in y,
+       so under a 0.5 %/mm gradient every selected cell stood 0.0176 % from the outer cells, about the unit
+       sigma after selection.
+     - medium
+     - A 7 x 9 grid with the reference in the centre slot. Every other slot has its point-symmetric partner
+       on the same cell node, so the shift of each position's candidates and of each outer pair against the
+       reference is zero.
+     - Gradient table in ``doc/layout.md``; ``signoff run signoff/woosa_array.toml`` (DRC, LVS,
+       array_leakage, fault layout_swapped_select); row cal_decision.
+   * - 37
+     - The short_cascode fault changed only the layout script, so the planted copy's schematic and layout
+       disagreed and nothing ran LVS on it.
+     - low
+     - The patch shortens the cascode in ``cells/woosa_unit.spice`` and in the layout script alike, so the
+       copy is LVS-clean. It is not DRC-clean, as its first lines state.
+     - Fault short_cascode (row unit_output_resistance).
+   * - 38
+     - The ideal DAC of the SQNR comparison went through the DAC's own output conductance and load, so the
+       output-resistance error was never charged to the DAC.
+     - low
+     - The ideal DAC runs with no conductance.
+     - ``tests/test_predict.py`` (the ideal's figures do not move with the circuit's conductance); row
+       sqnr_loss.
+   * - 39
+     - A clean clone's CI took 41 to 83 minutes and about 550 CPU-minutes, so a 2-core machine could not
+       finish it in CI's two hours.
+     - high
+     - DC runs where only settled values are read (fit), shorter holds where a figure shows them long
+       enough (bias), a step that grows between edges (cal, whole circuit), clock windows only around
+       cal_done (whole circuit), a bisection for the comparator offset, KLU where the decks lacked it, and
+       faults aimed at short benches (static_chopper at the stress row, short_cascode at the array
+       testbench). No row lost a corner or a sample. The whole-circuit run checks about 40 codes after
+       cal_done instead of about 60.
+     - ``doc/ci.md``, from the clean-clone CI run that the README cites.
