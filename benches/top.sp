@@ -62,7 +62,7 @@ save vdd xdut.p xdut.q xdut.line_a xdut.line_b clk cal_done cmp_clk cmp_out cala
 + @m.xdut.xint.xmx1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint.xmx2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xint.xmx3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint.xmx4.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xint.xmclpa.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint.xmclpb.msky130_fd_pr__nfet_01v8[id]
-tran 1n 15500n 0 16n
+tran 1n 15500n 0 4n
 
 * cells at their steering pairs in the last 80 ns, with the bias long settled and the last code held
 let cell1_now = @m.xdut.xsteer1.xmp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xsteer1.xmn.msky130_fd_pr__nfet_01v8[id]

@@ -188,3 +188,31 @@ Run with the mismatch models, the .noise estimate of the calibration path gave a
 a decision noise of 7 nA sigma in one sample. Its operating point integrates the net difference of the two
 sources, so P or Q sits against a rail and the transfer to P - Q is no longer that of a comparison. The model
 bench now runs that estimate on the nominal models of its corner.
+
+Fit testbench read an unsettled conductance
+-------------------------------------------
+
+The transient fit testbench gave 29 to 88 nS of output conductance per cell, while the cm_sensitivity row
+implies about 15 nS. It stepped the held outputs by 30 mV and read the current 4 to 8 ns later, before the
+circuit had settled (its own drift figure reached 21.6 nA between periods at slow_cold). Two operating points
+of a scratch copy of the deck at typical moved the cells by 6.4 nS for the same step. The fit testbench now
+runs operating points and a small-signal analysis only (Static transfer model).
+
+Operating points left the latches in any state
+----------------------------------------------
+
+The first DC fit testbench put every latch at code 0 whatever its d, so every code of the sweep read the
+same current (``signoff sim signoff/woosa.toml fit --corner typical --samples 0``). With the clock stopped
+the slave latch of the kit flip-flop is bistable. A .nodeset on the flip-flop's outputs does not reach the
+loop, and one on the loop node was dropped by the gmin stepping that the whole core needs. A bench source
+through 1 kohm now holds each slave's loop node at the code's level, and the testbench checks the steering
+gates and prints the sources' current, which is 0.1 nA for all fifteen.
+
+Whole-circuit run stopped by a longer time step
+-----------------------------------------------
+
+With its maximum step raised from 4 ns to 16 ns to save time between edges, both samples of
+``signoff sim signoff/woosa.toml top --corner typical`` ended in "time reversal in Icarus Shim VPI", at the
+start of the first comparison and at a chopper edge. A longer step is more often rejected after the Icarus run
+has advanced past it, which d_cosim cannot undo. The step stays at 4 ns, and the run's time was cut by
+shortening the clock windows instead.
