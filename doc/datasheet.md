@@ -81,8 +81,8 @@ The thermometer bits are sampled on the rising edge of the gated clock, which la
 | Port | Direction | Width | Description |
 |---|---|---|---|
 | cal_clk | input | 1 | calibration clock, 31.25 MHz |
-| rst_n | input | 1 | reset, active low, asserted asynchronously |
-| cal_start | input | 1 | a rising edge starts a search |
+| rst_n | input | 1 | reset, active low, asserted asynchronously and released through an internal two-flop synchroniser |
+| cal_start | input | 1 | a rising edge starts a search when the logic is idle, synchronised internally |
 | cmp_out | input | 1 | comparator decision from woosa_core |
 | sel | output | 54 | select switches |
 | cal_a, cal_b | output | 55 | calibration switches, index 54 is the reference |
@@ -113,7 +113,7 @@ The default wait covers the 20 us that the startup row allows the bias. Only a s
 
 The system provides vdd, iref, clk and d1 to d15 to the core, terminates outp and outn in the loop filter, and provides cal_clk, rst_n and cal_start to the search logic, which returns cal_done.
 
-cal_start and the release of rst_n must be synchronous to cal_clk, because woosa_search samples cal_start in a single flip-flop and releases its reset without a synchroniser. A system that drives them from another clock domain must synchronise them first. A rising edge of cal_start while a search is under way is ignored. cmp_out needs no synchroniser, because the strobe comes from cal_clk and the decision is sampled four cycles after it.
+cal_start and rst_n may come from any clock domain. rst_n resets the logic at once, and the logic leaves its reset on the second rising edge of cal_clk after rst_n rises. cal_start passes a two-flop synchroniser, so it must be sampled high no earlier than the third edge after the release. A rising edge of cal_start that the logic finds during the wait, the search or the final settle is ignored and not stored. Only an edge first sampled on the last cal_clk edge before cal_done rises, or later, starts a new search. cmp_out needs no synchroniser, because the strobe comes from cal_clk and the decision is sampled four cycles after it.
 
 ## Operating conditions
 
@@ -151,7 +151,7 @@ Each block's shortest testbench was also run once, outside CI, at the remaining 
 
 ### Start
 
-cal_start is sampled on the rising edge of cal_clk, and its rising edge is detected one cycle later. Counting the first edge that samples cal_start high as edge 1, cal_done falls on edge 2 and the first comparison starts on edge WAIT_CYCLES + 2. With the default of 640 cycles the wait is 20.5 us, which lets the bias start after power-up.
+cal_start is sampled on the rising edge of cal_clk and passes a second synchroniser stage, and its rising edge is detected one cycle later. Counting the first edge that samples cal_start high as edge 1, cal_done falls on edge 3 and the first comparison starts on edge WAIT_CYCLES + 3. With the default of 640 cycles the wait is 20.5 us, which lets the bias start after power-up.
 
 ### One comparison
 
@@ -172,7 +172,7 @@ The strobe rises on the edge that ends phase 2. On that edge the sources leave t
 
 At each searched position the candidates are first compared in ascending order with the reference (X is the candidate, Y the reference). A candidate whose answer is high is above the reference. The members are the candidates above the reference, or all candidates when none is above. The first member is the best so far, and every later member is compared with it (X is the member, Y the best so far). When the members are above the reference, a member replaces the best if the answer is low, which keeps the smallest. Otherwise a member replaces the best if the answer is high, which keeps the largest.
 
-A position with N candidates and M members takes N + M - 1 comparisons, at most 11. The whole search takes at most 99 comparisons, or 14,138 cycles (452 us) from the start with the default wait (Search logic, Sequence).
+A position with N candidates and M members takes N + M - 1 comparisons, at most 11. The whole search takes at most 99 comparisons, or 14,139 cycles (452 us) from the start with the default wait (Search logic, Sequence).
 
 ### Converter during the search
 

@@ -16,7 +16,7 @@ The differential output current is the current that the load sources deliver to 
 | delay_ps | ps | mean delay from the clock edge at the core's input to the 50 % point of the single-cell steps |
 | unit_step_ua | uA | settled change of the differential current for one cell, twice the unit current |
 
-Half the difference of the up and down charges follows the sign of the step. It scales with the step and acts as a linear filter on the output (at typical it is -3.24 fC, as for a step that ends later than the ideal one). Half their sum is the part that depends on the direction of the transition. The charge is a small difference of large integrals. The deck therefore runs with reltol = 1e-4 and a 50 ps maximum step. In copies of an earlier version of the deck (steps from 22 ns), run with plain ngspice outside signoff at typical, this setting gave figures within 0.2 fC and 4 ps of a run with 10 ps steps at the default tolerance, in under half the time, while 50 ps steps at the default tolerance moved glitch_down_fc by 1 fC. Its transient is 86.5 ns and takes about 2.3 minutes at slow_cold.
+Half the difference of the up and down charges follows the sign of the step. It scales with the step and acts as a linear filter on the output (at typical it is -3.24 fC, as for a step that ends later than the ideal one). Half their sum is the part that depends on the direction of the transition. The charge is a small difference of large integrals. The deck therefore runs with reltol = 1e-4 and a 50 ps maximum step. In copies of an earlier version of the deck (steps from 22 ns), run with plain ngspice outside signoff at typical, this setting gave figures within 0.2 fC and 4 ps of a run with 10 ps steps at the default tolerance, in under half the time, while 50 ps steps at the default tolerance moved glitch_down_fc by 1 fC. Its transient is 86.5 ns. The deck uses the KLU solver, which cut a run at typical without mismatch from 122 s to 87 s of CPU and moved glitch_down_fc from 3.233 to 3.161 fC and glitch_up_fc by 0.003 fC (`signoff sim signoff/woosa.toml glitch --corner typical --samples 0`, with and without `.options klu`), inside the floor above.
 
 ## Output current noise (benches/dac_noise.sp)
 
