@@ -13,8 +13,10 @@ LOGS = ("run.log", "command.log")
 
 
 def run_folders(top):
+    """Folders of single runs, spec/BENCH/RUN. A planted fault's own folder holds its patch, its build and a
+    whole signoff run, whose bench runs are counted on their own."""
     for log in sorted(Path(top).rglob("*.log")):
-        if log.name in LOGS:
+        if log.name in LOGS and log.parent.parent.parent.name == "spec":
             yield log.parent
 
 
@@ -27,11 +29,9 @@ def bench_of(folder, top):
     """(configuration and phase, bench) of a run folder such as woosa/spec/cal/typical_sample_3, or one
     under a planted fault's copy."""
     parts = folder.relative_to(top).parts
-    if len(parts) < 3:
+    if len(parts) < 4:
         raise ValueError(f"unexpected run folder {folder}")
-    bench = parts[-2]
-    where = "/".join(parts[:-3]) if parts[-3] == "spec" else "/".join(parts[:-2])
-    return where, bench
+    return "/".join(parts[:-3]), parts[-2]
 
 
 def table(top):

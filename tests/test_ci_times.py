@@ -10,7 +10,7 @@ import ci_times  # noqa: E402
 
 def run_folder(top, relative, seconds, log="run.log"):
     folder = top / relative
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     first, last = folder / "run.sp", folder / log
     first.write_text("deck\n")
     last.write_text("log\n")
@@ -23,6 +23,7 @@ def test_table_sums_each_bench(tmp_path):
     run_folder(tmp_path, "woosa/spec/cal/typical_sample_2", 120)
     run_folder(tmp_path, "woosa/spec/model/fast_hot_sample_1", 240, "command.log")
     run_folder(tmp_path, "woosa/faults/static_chopper/run/spec/cal_stress/typical", 30)
+    run_folder(tmp_path, "woosa/faults/static_chopper", 50)
     lines = ci_times.table(tmp_path).splitlines()
     assert lines[2] == "| woosa | model | 1 | 4.0 | 240 |"
     assert lines[3] == "| woosa | cal | 2 | 3.0 | 120 |"
