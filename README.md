@@ -32,63 +32,62 @@ is `doc/datasheet.md`.
 
 ## Results
 
-Figures from `signoff run signoff/woosa.toml` on commit 6dccc62 (2026-12-22, 8 cores), the run that the
-datasheet (`doc/datasheet.md`) calls the sign-off run. It ended SIGNOFF OPEN, with sqnr_loss the only
-binding row missed, which stands in `signoff/pending` as out of reach (`doc/noise.md`). The unit-source array
-is drawn and every row simulates its extracted netlist (capacitance only). The other blocks are simulated
-from their schematics with junction areas, and the core keeps estimated wire loads on the clock and the
-outputs, so signoff calls every figure "met on the schematic". The corners are those of the limits plus
-slow_hot (ss, 1.71 V, 85 C), where the settling row was once missed.
+Figures from the clean-clone CI run of commit 93b80f6 (`bash .ci/run` in a fresh clone with an empty HOME,
+8 cores, 2026-12-22), which passed in 927 s of wall time and 92.2 CPU-minutes (`doc/ci.md` gives each
+bench's share: the whole-circuit run 35.9 minutes, the calibration bench 18.2, the model bench 17.4, settling
+4.3, the flow 3.1, the fit bench 2.7, every other bench 2.1 or less). Its `signoff run signoff/woosa.toml`
+ended SIGNOFF OPEN, with sqnr_loss the only binding row missed, which stands in `signoff/pending` as out of
+reach (`doc/noise.md`), and its three planted faults were caught. The unit-source array is drawn and every
+row simulates its extracted netlist (capacitance only). The other blocks are simulated from their schematics
+with junction areas, and the core keeps estimated wire loads on the clock and the outputs, so signoff calls
+every figure "met on the schematic". The corners are those of the limits plus slow_hot (ss, 1.71 V, 85 C).
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
 | function_typical | 0 errors | 0 in 2 samples | typical |
 | function | 0 errors | 0 in 6 samples | every corner |
-| cal_decision | 0 wrong | 0 in 30 samples, smallest margin 21.0 mV | slow_cold |
+| cal_decision | 0 wrong | 0 in 30 samples, smallest margin 18.4 mV | slow_cold |
 | cal_known_answer (project) | 0 | 0 in 30 samples | every corner |
-| settling | 3 ns | 2.22 ns | slow_hot |
+| cal_stress_decision (project) | 0 wrong | 0, loads 600 nA apart, smallest margin 23.9 mV | typical |
+| settling | 3 ns | 2.06 ns | typical |
 | cm_sensitivity | 0.05 % | 0.0073 % | fast_hot |
 | leakage | 4 nA | 0.34 nA | fast_hot |
-| sqnr_loss (model) | 4 dB | 39.5 dB, unmet, out of reach | slow_cold |
-| model_agreement | 150 nA | 14.6 nA in 6 samples | slow_cold |
+| sqnr_loss (model) | 4 dB | 38.6 dB, unmet, out of reach | slow_cold |
+| model_agreement | 150 nA | 19.4 nA in 6 samples | slow_cold |
 | power | 3.5 mW | 0.67 mW | typical |
 | cmfb_stability | at least 60 deg | 78.2 deg | fast_hot |
-| startup | 20 us | 3.77 us | fast_hot |
+| startup | 20 us | 3.76 us | slow_hot |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 12.54 ns (slow), 0.095 ns (fast) | |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 12.68 ns (slow), 0.092 ns (fast) | |
 | flow_violations | 0 | 0 | |
 | bias_stability (project) | at least 60 deg | 81.1 deg | slow_cold |
 | bias_kick (project) | 1 us | 0.52 us | slow_hot |
-| unit_output_resistance (project, model) | at least 30 Mohm | 63.5 Mohm without mismatch (58.0 to 60.7 Mohm in three samples) | fast_hot |
-| cell_error_before, cell_error_after (printed, model) | | 0.035 to 0.056 %, 0.017 to 0.026 % | |
-| im3_loss (printed, model, limit 3 dB) | | 13.8 to 44.0 dB | slow_cold |
-| noise_limited_loss (printed, model) | | 13.5 to 15.0 dB | fast_hot |
-| array_area (printed) | | 211600 um2 (433 x 489 um) | |
-| cal_noise (printed, .noise estimate) | | 5.2 mV, 3.3 nA at 3 sigma | typical |
+| unit_output_resistance (project) | at least 30 Mohm | 42.5 Mohm, small-signal at the lowest output | slow_hot |
+| cell_error_before, cell_error_after (printed, model) | | 0.032 to 0.047 %, 0.016 to 0.022 % | |
+| im3_loss (printed, model, limit 3 dB) | | 11.0 to 43.0 dB | slow_cold |
+| sqnr_loss_static (printed, model) | | 7.3 to 38.6 dB | slow_cold |
+| noise_limited_loss (printed, model) | | 13.2 to 15.1 dB | fast_hot |
+| array_area (printed) | | 208,919 um2 (386.0 x 541.2 um) | |
+| cal_noise (printed, .noise estimate) | | 6.08 mV, 3.49 nA at 3 sigma | fast_hot |
 
-The model bench puts the SQNR loss of the selected cells alone at 1.1 to 1.4 dB. The units' thermal noise
-(1.7 to 2.0 pA/rtHz a unit, a .noise estimate) costs 13.5 to 15.0 dB, which no 20 uA source in the headroom
-can bring under 4 dB, and the switching cells' direction-dependent glitch charge (0.2 to 7.4 fC a transition
-with mismatch) costs 9.8 to 39.5 dB. The planted faults were caught: a static chopper by cal_decision, the
-kept largest candidate by logic_bench, and a shortened unit cascode by unit_output_resistance.
+The model bench puts the SQNR loss of the selected cells alone at 1.0 to 1.3 dB. The units' thermal noise
+(1.72 to 2.05 pA/rtHz a unit, a .noise estimate) costs 13.2 to 15.1 dB, which no 20 uA source in the headroom
+can bring under 4 dB, and the switching cells' direction-dependent glitch charge costs up to 38.6 dB. The
+planted faults were caught: a static chopper by cal_stress_decision, the kept largest candidate by
+logic_bench, and a shortened unit cascode by unit_output_resistance (14.4 Mohm at fast_hot).
 
-The `.ci/run` of commit d5e97bf on a clean clone, with an empty HOME and 8 cores, ended green in 2602 s.
-That is over the 30 minutes aimed at, because the model and fit benches add about 80 CPU-minutes (13 model
-runs of about 4.5 minutes and 6 fit runs of about 4). It gave the same figures, except sqnr_loss and
-noise_limited_loss, whose noise draws moved by at most 0.06 dB, and unit_output_resistance, which has run
-without mismatch since the sign-off run (63.5 Mohm at fast_hot).
+`signoff run signoff/woosa_array.toml` in the same run ended SIGNOFF PASS: the drawn array is clean in the
+kit's KLayout deck and Magic's full rules, matches its schematic in LVS, and leaks 0.33 nA at fast_hot in its
+own row. Its planted fault, two swapped gate lines, was caught by LVS. The array is a 7 x 9 grid with the
+reference source in the centre slot, so a linear gradient leaves no shift between the selected and the outer
+cells (`doc/layout.md`).
 
-`signoff run signoff/woosa_array.toml` ended SIGNOFF PASS in both runs: the drawn array is clean in the
-kit's KLayout deck and Magic's full rules, matches its schematic in LVS, and leaks 0.33 nA at fast_hot in
-its own row. Its planted fault, two swapped gate lines, was caught by LVS.
-
-In the whole-circuit runs every unit was within 0.008 % of its settled current when cal_done rose, and no
-code after cal_done was more than 0.15 uA from the sum of its cells. The +20 and -20 nA calibration cases
-lie 45 to 53 mV apart with the array extracted, because its lines carry about 400 fF each. The unit
-current sigma in one draw is 0.045 % at typical, 0.055 % at slow_cold and 0.039 % at fast_hot
-(`doc/sizing.md`). The bias buffer's random offset scales every unit alike, so full scale carries a gain
-error of about 1.3 % at one sigma (`doc/bias.md`). Each block's shortest testbench was also run at the
-crossings of the supply, temperature and passive ranges (`doc/crossings.rst`).
+The fit bench compares the model's code currents, computed from the same inputs that the model bench takes
+(cells with their node held at vcm less the switch's drop, the small-signal output resistance, the loads),
+with a DC code sweep of the transistors in one draw (`doc/fit.md`). The bias buffer's random offset scales
+every unit alike, so full scale carries a gain error of about 1.3 % at one sigma (`doc/bias.md`). Each
+block's shortest testbench was also run at the crossings of the supply, temperature and passive ranges
+(`doc/crossings.rst`), before this run's changes to the array and the benches.
 
 ## Use
 

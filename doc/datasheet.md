@@ -184,59 +184,64 @@ The selection holds until the next search or the next reset. A reset returns eve
 
 ## Results
 
-Every figure in this section is from one run of `signoff run signoff/woosa.toml` on commit 6dccc62
-(2026-12-22), called the sign-off run below. It ended SIGNOFF OPEN, with sqnr_loss the only binding row
-missed. Source says what was simulated: "schematic" means the blocks' schematics with junction areas and the
-drawn array extracted (capacitance only), "model" means the loop model driven by figures that the model bench
-simulated in the same way at that corner and sample. Rows with samples give the worst sample.
+Every figure in this section is from the clean-clone CI run of commit 93b80f6 (`bash .ci/run` in a fresh
+clone with an empty HOME, 2026-12-22), called the CI run below, whose `signoff run signoff/woosa.toml` ended
+SIGNOFF OPEN with sqnr_loss the only binding row missed. Source says what was simulated: "schematic" means the
+blocks' schematics with junction areas and the drawn array extracted (capacitance only), "model" means the
+loop model driven by figures that the model bench simulated in the same way at that corner and sample. Rows
+with samples give the worst sample.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
 | function_typical | 0 errors | 0 (2 samples) | typical | schematic, search RTL through d_cosim |
 | function | 0 errors | 0 (6 samples) | every corner | schematic, search RTL through d_cosim |
-| cal_decision | 0 wrong | 0 (30 samples), smallest margin 21.0 mV | slow_cold | schematic |
-| settling | 3 ns | 2.22 ns | slow_hot | schematic |
+| cal_decision | 0 wrong | 0 (30 samples), smallest margin 18.4 mV | slow_cold | schematic |
+| settling | 3 ns | 2.06 ns | typical | schematic |
 | cm_sensitivity | 0.05 % | 0.0073 % | fast_hot | schematic |
 | leakage | 4 nA | 0.34 nA | fast_hot | schematic |
-| sqnr_loss | 4 dB | 39.5 dB, unmet (16.4 to 39.5 dB over the samples) | slow_cold | model |
-| model_agreement | 150 nA | 14.6 nA (6 samples) | slow_cold | schematic against model |
+| sqnr_loss | 4 dB | 38.6 dB, unmet (15.4 to 38.6 dB over the samples) | slow_cold | model |
+| model_agreement | 150 nA | 19.4 nA (6 samples) | slow_cold | schematic against model |
 | power | 3.5 mW | 0.67 mW | typical | schematic |
 | cmfb_stability | at least 60 deg | 78.2 deg | fast_hot | schematic |
-| startup | 20 us | 3.77 us | fast_hot | schematic |
+| startup | 20 us | 3.76 us | slow_hot | schematic |
 | logic_bench | 0 failures | 0 | | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | | RTL in Icarus |
-| flow_setup_slack | at least 0 ns | 12.54 ns | slow | routed netlist, OpenSTA, 5 % derate |
-| flow_hold_slack | at least 0 ns | 0.095 ns | fast | routed netlist, OpenSTA, 5 % derate |
+| flow_setup_slack | at least 0 ns | 12.68 ns | slow | routed netlist, OpenSTA, 5 % derate |
+| flow_hold_slack | at least 0 ns | 0.092 ns | fast | routed netlist, OpenSTA, 5 % derate |
 | flow_violations | 0 | 0 | | routed search logic |
 | cal_known_answer (project) | 0 | 0 (30 samples) | every corner | schematic |
+| cal_stress_decision (project) | 0 wrong | 0, loads 600 nA apart | typical | schematic |
 | bias_stability (project) | at least 60 deg | 81.1 deg | slow_cold | schematic |
 | bias_kick (project) | 1 us | 0.52 us | slow_hot | schematic |
-| unit_output_resistance (project) | at least 30 Mohm | 58.0 Mohm (three samples); 63.5 Mohm without mismatch in the clean-clone CI run of commit d5e97bf, where the row runs without samples | fast_hot | schematic, array extracted |
+| unit_output_resistance (project) | at least 30 Mohm | 42.5 Mohm, small-signal at the lowest output | slow_hot | schematic, array extracted |
 
 Printed rows, which gate nothing:
 
 | Row | Figure at typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| im3_loss (limit 3 dB) | 25.6 to 36.3 dB | 35.7 to 44.0 dB | 13.8 to 26.6 dB | model |
-| im3_loss_unselected | 25.8 to 36.7 dB | 35.5 to 43.8 dB | 13.7 to 26.7 dB | model |
-| cell_error_before | 0.040 to 0.045 % | 0.050 to 0.056 % | 0.035 to 0.039 % | schematic, array extracted |
-| cell_error_after | 0.019 to 0.021 % | 0.023 to 0.026 % | 0.017 to 0.019 % | model |
-| sqnr_loss_static (project) | 21.4 to 32.1 dB | 31.4 to 39.5 dB | 9.8 to 22.7 dB | model |
-| noise_limited_loss (project) | 14.2 to 14.5 dB | 13.5 to 13.8 dB | 14.8 to 15.0 dB | model |
-| cal_noise (project) | 5.24 mV | 4.51 mV | 6.04 mV | .noise estimate |
+| im3_loss (limit 3 dB) | 11.0 to 37.8 dB | 28.6 to 43.0 dB | 15.9 to 27.9 dB | model |
+| im3_loss_unselected | 11.4 to 37.8 dB | 28.4 to 43.0 dB | 16.1 to 28.0 dB | model |
+| cell_error_before | 0.037 to 0.038 % | 0.046 to 0.047 % | 0.032 to 0.033 % | schematic, array extracted |
+| cell_error_after | 0.018 % | 0.021 to 0.022 % | 0.016 % | model |
+| sqnr_loss_static (project) | 7.3 to 33.5 dB | 24.6 to 38.6 dB | 11.8 to 23.7 dB | model |
+| noise_limited_loss (project) | 14.0 to 14.6 dB | 13.2 to 14.0 dB | 14.6 to 15.1 dB | model |
+| cal_noise (project) | 5.28 mV | 4.54 mV | 6.08 mV | .noise estimate |
 | cal_noise_current (project) | 3.35 nA | 3.18 nA | 3.49 nA | .noise estimate |
-| array_area | 211,600 um2 | | | layout |
+| array_area | 208,919 um2 | | | layout |
 
-The drawn array is also judged on its own by `signoff run signoff/woosa_array.toml`, which on the same
-commit ended SIGNOFF PASS: clean in the kit's KLayout deck and Magic's full rules, an LVS match against its
-schematic, and 0.33 nA in the array_leakage row at fast_hot. The sqnr_loss row
-stands in the pending list as out of reach (Noise, Error budget).
+The output resistance row is the small-signal figure of the array testbench, with each cell through its own
+steering switch and the common output at the lowest output (vcm 100 mV low, full scale in 122 ohm): 74.1,
+157.7, 50.1 and 42.5 Mohm at typical, slow_cold, fast_hot and slow_hot. The model takes the same figure. The
+drawn array is also judged on its own by `signoff run signoff/woosa_array.toml`, which in the CI run ended
+SIGNOFF PASS: clean in the kit's KLayout deck and Magic's full rules, an LVS match against its schematic, and
+0.33 nA in the array_leakage row at fast_hot. The sqnr_loss row stands in the pending list as out of reach
+(Noise, Error budget).
 
 ## Area
 
-The unit-source array is the only drawn block. Its bounding box is 433.0 um by 488.6 um, or 0.212 mm2, which `signoff run signoff/woosa.toml` printed as array_area (211600 um2). It holds 64 slots in an 8 x 8 common-centroid grid inside a ring of guard devices (Unit-source array layout).
+The unit-source array is the only drawn block. Its bounding box is 386.0 um by 541.2 um, or 0.209 mm2, which the CI run printed as array_area (208,919 um2). It holds 63 slots in a 7 x 9 grid with the reference in the centre slot and every other slot point-symmetric to a slot of the same cell, inside a ring of guard devices (Unit-source array layout).
 
-The bias, the latches, the switch pairs, the clock gate, the integrator and the comparator are not drawn yet. The area of the macro is therefore not known. The search logic went through the stock OpenROAD flow on its own (`make flow`), where synthesis gave 1054 cells (10,334 um2) placed at 42 % of a 188 um square die (Search logic, Physical flow).
+The bias, the latches, the switch pairs, the clock gate, the integrator and the comparator are not drawn yet. The area of the macro is therefore not known. The search logic went through the stock OpenROAD flow on its own (`make flow`), where synthesis gave 1018 cells (10,455 um2) placed at 42 % of a 188 um square die (Search logic, Physical flow).
 
 ## Power
 
@@ -253,7 +258,7 @@ The parts known from the block testbenches:
 
 | Part | Figure | Source |
 |---|---|---|
-| supply part of the total | 0.406 mW | supply_mw of the power bench in the sign-off run, typical |
+| supply part of the total | 0.406 mW | supply_mw of the power bench in the CI run, typical |
 | output part of the total | 0.263 mW | outputs_mw of the same run |
 | bias, from vdd, besides the reference | 96 uA (0.17 mW) at typical, 92 to 99 uA at the other corners | bias_supply_ua of `signoff sim signoff/woosa.toml bias --corner CORNER` (Bias, Sizes) |
 | integrator and comparator in conversion (int_en and cmp_clk low) | 5 nA at tt, 0.79 uA (1.5 uW) at ff, 1.89 V, 85 C | an earlier scratch deck, not taken again with the present blocks |
@@ -263,14 +268,14 @@ The parts known from the block testbenches:
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure here is an estimate from .noise.
 
-The decision noise of one comparison comes from the cal_noise testbench, which holds the calibration path in phase 1 and weights the noise of each group of devices by its chopped and swapped window over both phases. The comparator's part is a hand estimate of its input pair's thermal noise during evaluation. Printed rows cal_noise and cal_noise_current of `signoff run signoff/woosa.toml`, 3 sigma (Difference integrator and comparator, Decision noise):
+The decision noise of one comparison comes from the cal_noise testbench, which holds the calibration path in phase 1 and weights the noise of each group of devices by its chopped and swapped window over both phases. The comparator's part is a hand estimate of its input pair's thermal noise during evaluation. Printed rows cal_noise and cal_noise_current of the CI run, 3 sigma (Difference integrator and comparator, Decision noise):
 
 | Corner | At P - Q | As a source current difference |
 |---|---|---|
-| typical | 5.25 mV | 3.35 nA |
-| slow_cold | 4.51 mV | 3.18 nA |
-| fast_hot | 6.04 mV | 3.49 nA |
-| slow_hot | 4.93 mV | 3.47 nA |
+| typical | 5.28 mV | 3.35 nA |
+| slow_cold | 4.54 mV | 3.18 nA |
+| fast_hot | 6.08 mV | 3.49 nA |
+| slow_hot | 4.96 mV | 3.47 nA |
 
 The output current noise of the DAC is estimated by the dac_noise testbench (.noise on the bias, the drawn
 array and the fifteen steering pairs at code 8, loads left out) and checked by the unit_noise testbench,
@@ -280,12 +285,12 @@ estimate at every corner and sample. Densities are rms over 10 kHz to 10 MHz.
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | one unit's current noise | 1.90 pA/rtHz | 1.72 pA/rtHz | 2.04 pA/rtHz |
-| gain noise from the bias line, with mismatch | 0.07 to 0.09 ppm/rtHz | 0.06 to 0.07 ppm/rtHz | 0.06 ppm/rtHz |
+| gain noise from the bias line, with mismatch | 0.03 to 0.10 ppm/rtHz | 0.03 to 0.11 ppm/rtHz | 0.03 to 0.10 ppm/rtHz |
 | I_p - I_n at code 8, 10 Hz to 10 MHz | 23.5 nA rms | 21.5 nA rms | 25.3 nA rms |
-| loss of the SQNR from this noise alone (model, median) | 14.2 to 14.5 dB | 13.5 to 13.8 dB | 14.8 to 15.0 dB |
+| loss of the SQNR from this noise alone (model, median) | 14.0 to 14.6 dB | 13.2 to 14.0 dB | 14.6 to 15.1 dB |
 
 The unit densities and the in-band totals are from `signoff sim signoff/woosa.toml dac_noise --corner
-CORNER --samples 0`. The gain noise and the losses are from the model bench in the sign-off run. The fifteen
+CORNER --samples 0`. The gain noise and the losses are from the model bench in the CI run. The fifteen
 units' noise adds in power at every code, so the in-band SNR of a -23 dBFS tone (15.0 uA rms) is limited to
 about 56 dB, against the ideal loop's 70.0 dB. A 20 uA source cannot be quieter than 4kT I / V for the
 voltage V that it spends, about 0.74 pA/rtHz with the 0.6 V that the lowest output leaves, and the model
@@ -293,36 +298,40 @@ still gives 8.8 dB of loss for such a source at typical.
 
 ## Error budget
 
-The budget follows the model bench's runs in the sign-off run: the unit sigma that the array's mismatch run
+The budget follows the model bench's runs in the CI run: the unit sigma that the array's mismatch run
 measured, the sigma of the nine selected currents that the search rule leaves in the model (with the
 comparison's measured offset and .noise decision noise), and the 99th-percentile SQNR loss over 1000 draws
 with the cells' errors and the output resistance alone, with the glitch charge added, with the output noise
 alone, and with all of them, which is the sqnr_loss row. The direction-dependent glitch is half the sum of the
 error charges of a cell's step up and step down, measured on cell 8 of each sample. The losses are from
-`python3 model/budget.py build/signoff/woosa/spec`, which runs the model again on each run's figures.
+`python3 model/budget.py build/signoff/woosa/spec` on the CI run's folder, which runs the model again on each
+run's figures and gave the CI run's own sqnr_loss within 0.06 dB.
 
 | Run | Unit sigma | After selection | Glitch, direction-dependent | Cells alone | With glitch | Noise alone | All |
 |---|---|---|---|---|---|---|---|
-| typical sample 1 | 0.0446 % | 0.0210 % | 0.91 fC | 1.23 dB | 21.50 dB | 14.44 dB | 22.31 dB |
-| typical sample 2 | 0.0449 % | 0.0210 % | 1.60 fC | 1.28 dB | 26.21 dB | 14.47 dB | 26.59 dB |
-| typical sample 3 | 0.0402 % | 0.0190 % | 3.15 fC | 1.11 dB | 32.09 dB | 14.21 dB | 32.17 dB |
-| slow_cold sample 1 | 0.0549 % | 0.0255 % | 2.88 fC | 1.41 dB | 31.45 dB | 13.82 dB | 31.51 dB |
-| slow_cold sample 2 | 0.0555 % | 0.0256 % | 4.77 fC | 1.44 dB | 35.68 dB | 13.87 dB | 35.73 dB |
-| slow_cold sample 3 | 0.0499 % | 0.0232 % | 7.38 fC | 1.39 dB | 39.51 dB | 13.51 dB | 39.47 dB |
-| fast_hot sample 1 | 0.0387 % | 0.0186 % | 0.22 fC | 1.07 dB | 9.75 dB | 15.02 dB | 16.42 dB |
-| fast_hot sample 2 | 0.0391 % | 0.0186 % | 0.55 fC | 1.10 dB | 17.03 dB | 15.01 dB | 19.28 dB |
-| fast_hot sample 3 | 0.0349 % | 0.0168 % | 1.06 fC | 1.24 dB | 22.69 dB | 14.83 dB | 23.36 dB |
+| typical sample 1 | 0.0376 % | 0.0179 % | -0.18 fC | 1.11 dB | 8.57 dB | 14.60 dB | 15.79 dB |
+| typical sample 2 | 0.0382 % | 0.0180 % | 0.15 fC | 1.19 dB | 7.24 dB | 14.30 dB | 15.31 dB |
+| typical sample 3 | 0.0373 % | 0.0177 % | -3.75 fC | 1.11 dB | 33.52 dB | 13.98 dB | 33.59 dB |
+| slow_cold sample 1 | 0.0463 % | 0.0216 % | 1.30 fC | 1.32 dB | 24.58 dB | 14.02 dB | 24.93 dB |
+| slow_cold sample 2 | 0.0468 % | 0.0218 % | 2.21 fC | 1.32 dB | 29.13 dB | 13.64 dB | 29.23 dB |
+| slow_cold sample 3 | 0.0461 % | 0.0214 % | -6.72 fC | 1.23 dB | 38.61 dB | 13.18 dB | 38.64 dB |
+| fast_hot sample 1 | 0.0327 % | 0.0160 % | -0.29 fC | 1.04 dB | 11.91 dB | 15.11 dB | 17.04 dB |
+| fast_hot sample 2 | 0.0330 % | 0.0159 % | -0.38 fC | 1.02 dB | 14.03 dB | 14.88 dB | 17.63 dB |
+| fast_hot sample 3 | 0.0324 % | 0.0157 % | -1.21 fC | 1.02 dB | 23.76 dB | 14.61 dB | 24.26 dB |
 
-The selection halves the central cells' spread, and the cells alone cost 1.1 to 1.4 dB. The inter-symbol
+The selection halves the central cells' spread, and the cells alone cost 1.0 to 1.3 dB. The inter-symbol
 error of the switching cells and the units' thermal noise each cost far more than the 4 dB of the
-specification. The glitch part depends on the mismatch of each chip's latches and switches. The noise part is
-the bound of the 300 uA full scale at 1.71 V (Noise). Three source designs in the unit's headroom were tried
-against the noise (Output noise and the SQNR loss, Attempts), and none came near the row, so it stands as out
-of reach in the pending list with its best figure.
+specification. The glitch part depends on the mismatch of each chip's latches and switches, and its
+direction-dependent charge takes either sign from sample to sample. The noise part is the bound of the 300 uA
+full scale at 1.71 V (Noise). Three source designs in the unit's headroom were tried against the noise
+(Output noise and the SQNR loss, Attempts), and none came near the row, so it stands as out of reach in the
+pending list with its best figure.
 
 ## Curves
 
-The curves are written by `python3 doc/plots.py build/signoff/woosa` (`make plots`) from the sign-off run.
+The curves are written by `python3 doc/plots.py build/signoff/woosa` (`make plots`) from the sign-off run of
+commit 6dccc62 (`signoff run signoff/woosa.toml`, 2026-12-22), before the array was redrawn and the output
+resistance taken small-signal. They were not drawn again from the CI run, whose machine has no matplotlib.
 The settling and full-scale curves are that run's waveforms and figures. The model curves run the loop model
 again on the figures that the model bench printed at typical in its first sample (unit sigma 0.0446 %,
 glitch charges -2.29 and 4.12 fC, unit noise 1.90 pA/rtHz), over 1000 draws each.
@@ -354,13 +363,13 @@ makes the quantizer switch more cells a period, so the glitch term grows with it
 
 ![Drawn array](woosa_array.png)
 
-The drawn unit-source array, 433 x 489 um (Unit-source array layout).
+The drawn unit-source array, 386 x 541 um (Unit-source array layout).
 
 ## Verification and limitations
 
 The drawn array is simulated from its extracted netlist (capacitance only) in every row. `signoff run signoff/woosa_array.toml` found it clean in the kit's KLayout deck and Magic's full rules and matched it to its schematic in LVS. The other analog blocks are simulated from their schematics with junction areas, and woosa_core keeps estimated wire loads of 50 fF on the gated clock and 100 fF on each output. The figures are therefore met on the schematic for all blocks but the array. The search logic runs as RTL in Icarus, against a behavioural model in its own testbench and through d_cosim in the whole-circuit run. Its routed netlist is timed by OpenSTA and not simulated.
 
-The whole-circuit run searches two candidates at one position (POSITIONS = 9'b000010000, CANDIDATES = 6'b000011, WAIT_CYCLES = 32) and then runs a code sequence. In those runs of `signoff run signoff/woosa.toml` every unit was within 0.008 % of its settled current when cal_done rose, and no code after cal_done was more than 0.15 uA from the sum of its cells. The full 99-comparison search has been simulated only as RTL.
+The whole-circuit run searches two candidates at one position (POSITIONS = 9'b000010000, CANDIDATES = 6'b000011, WAIT_CYCLES = 32) and then runs a code sequence. In the CI run every unit was within 0.0063 % of its settled current when cal_done rose, and no code after cal_done was more than 0.13 uA from the sum of its cells, over 41 codes a run. The full 99-comparison search has been simulated only as RTL.
 
 The following points are open:
 
@@ -371,11 +380,11 @@ The following points are open:
 - Only the unit-source array is drawn. The other blocks have no layout, no extraction and no LVS.
 - The flow's make lvs fails as installed and was not run. The routed search logic has no LVS check.
 - The sqnr_loss row is unmet and stands in the pending list as out of reach. The units' thermal noise alone
-  costs 13.5 to 15.0 dB, and the direction-dependent glitch charge of the switching cells 9.8 to 39.5 dB
+  costs 13.2 to 15.1 dB, and the direction-dependent glitch charge of the switching cells 7.2 to 38.6 dB
   (Error budget). The glitch part needs data-independent switching, which is not built.
 - The model takes the glitch charge of one cell (cell 8) for every cell of a draw, and its noise as white at
   the in-band density. The direction-dependent charge is the cell node's shift between the two sides (5 to
-  8 mV with mismatch) on about 190 fF (Output noise and the SQNR loss, Inter-symbol error). Why it had the
-  same sign in all nine samples was not traced.
+  8 mV with mismatch) on about 190 fF (Output noise and the SQNR loss, Inter-symbol error). In the CI run its
+  direction-dependent part took either sign over the nine samples (-6.72 to 2.21 fC).
 - The calibration path's .noise estimate in the model bench is taken on the nominal models, because with
   mismatch its operating point holds the integrator against a rail.
