@@ -253,11 +253,15 @@ module logic_tb;
         end
     end
 
-    // one search from a start pulse of the given length
-    task automatic run_search(input string name, input int pulse_cycles);
+    task automatic begin_run(input string name);
         run_name = name;
         runs++;
         answer_index = 0;
+    endtask
+
+    // one search from a start pulse of the given length
+    task automatic run_search(input string name, input int pulse_cycles);
+        begin_run(name);
 
         @(negedge cal_clk);
         model_search();
@@ -292,9 +296,7 @@ module logic_tb;
 
     // a start pulse of exactly one cycle that rises 5 ns after a rising edge
     task automatic run_one_cycle_start(input string name);
-        run_name = name;
-        runs++;
-        answer_index = 0;
+        begin_run(name);
 
         @(posedge cal_clk);
         #5;
@@ -310,9 +312,7 @@ module logic_tb;
     task automatic run_second_start(input string name);
         int total, cycle;
 
-        run_name = name;
-        runs++;
-        answer_index = 0;
+        begin_run(name);
 
         @(negedge cal_clk);
         model_search();
@@ -346,9 +346,7 @@ module logic_tb;
     task automatic run_start_at_the_end(input string name);
         int first;
 
-        run_name = name;
-        runs++;
-        answer_index = 0;
+        begin_run(name);
 
         @(negedge cal_clk);
         model_search();
@@ -371,9 +369,7 @@ module logic_tb;
     // after the release, on which the logic still leaves its reset. The logic then stays idle until
     // cal_start rises again.
     task automatic run_reset_in_comparison(input string name);
-        run_name = name;
-        runs++;
-        answer_index = 0;
+        begin_run(name);
 
         @(negedge cal_clk);
         model_search();
