@@ -52,4 +52,6 @@ The table gives each bench's runs in that run, from its build folder. A run's ti
 | woosa | reset | 1 | 0.0 | 0 |
 | all | | 92 | 92.6 | |
 
+A second clean-clone run, of commit 3149845 (which changed only documents, the table script and one logic-bench task), gave the same 30 figures and passed in 1127 s and 115.9 CPU-minutes (user 6830.7 s, system 121.2 s), with every bench about a quarter slower than in the first run (top 45.4 minutes, model 22.1, cal 20.4, settle 6.7). Nothing else ran on the machine during either run, so the difference is the machine's own speed from one hour to the next. Both runs meet the budget, the second with 4 CPU-minutes to spare, so a slower machine could exceed it. The next cuts would be the settle testbench's step (30 ps stays within 0.08 ns of the 10 ps run and takes about a third less time) and the whole-circuit run, which is 39 % of the total.
+
 Before these changes the sign-off run of commit 3e2b9e7 alone took 274 CPU-minutes and 57 minutes of wall time on the same machine with other work beside it (`signoff run signoff/woosa.toml` under `/usr/bin/time`), and its largest shares were the whole-circuit run (85 minutes of run time), the calibration bench (80), the model bench (76) and the fit bench (71).
