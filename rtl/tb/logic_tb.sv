@@ -282,14 +282,19 @@ module logic_tb;
             fail($sformatf("%0d comparisons, expected %0d", answer_index, model_comparisons));
     endtask
 
-    task automatic apply_reset();
-        #5 rst_n = 1'b0;
+    // rst_n falls after the given delay, and the outputs must take the reset state 1 ns later
+    task automatic assert_reset(input int delay_ns, input string what);
+        #(delay_ns) rst_n = 1'b0;
         #1;
         if (observed !== {SEL_RESET, 110'b0, 7'b1000000})
-            fail($sformatf("outputs after reset %h", observed));
+            fail($sformatf("%s %h", what, observed));
         expected.delete();
         model_sel = SEL_RESET;
         model_done = 1'b0;
+    endtask
+
+    task automatic apply_reset();
+        assert_reset(5, "outputs after reset");
         repeat (3) @(negedge cal_clk);
         rst_n = 1'b1;
     endtask
@@ -377,13 +382,7 @@ module logic_tb;
         @(negedge cal_clk);
         cal_start = 1'b0;
         repeat (START_CYCLES + WAIT_CYCLES + 30) @(posedge cal_clk);
-        #7 rst_n = 1'b0;
-        #1;
-        if (observed !== {SEL_RESET, 110'b0, 7'b1000000})
-            fail($sformatf("outputs 1 ns into the reset %h", observed));
-        expected.delete();
-        model_sel = SEL_RESET;
-        model_done = 1'b0;
+        assert_reset(7, "outputs 1 ns into the reset");
 
         @(negedge cal_clk);
         cal_start = 1'b1;
