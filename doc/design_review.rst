@@ -229,7 +229,8 @@ saturated), that the cross-coupled load cannot latch, start-up within 4.3 us, an
      - None in the circuit within the supply. The model bench carries the units' and the bias's noise as
        .noise estimates (the bias's as noise on the gain) and prints the noise-limited loss (13.5 to 15.0 dB)
        beside the loss of the cells alone (1.1 to 1.4 dB). Three source designs in the headroom and the bound
-       of any 20 uA source (8.6 dB and more) confirm it, so sqnr_loss stands as out of reach.
+       of any 20 uA source (8.6 dB and more) confirm the noise part. sqnr_loss stands as unmet, because the
+       switching charge that costs most of the loss is not yet removed on a landed path.
      - Rows sqnr_loss, noise_limited_loss and sqnr_loss_static (model bench). ``doc/noise.md``.
    * - 25
      - The drawn array's lines carry about 400 fF each, so a 20 nA difference gives about 25 mV at the strobe

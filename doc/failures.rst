@@ -216,3 +216,49 @@ With its maximum step raised from 4 ns to 16 ns to save time between edges, both
 start of the first comparison and at a chopper edge. A longer step is more often rejected after the Icarus run
 has advanced past it, which d_cosim cannot undo. The step stays at 4 ns, and the run's time was cut by
 shortening the clock windows instead.
+
+Return-to-zero conversion path, first cuts
+------------------------------------------
+
+A return-to-zero conversion path (position cascode, saturated switch pair with its gates on a vgh rail,
+drivers that turn both switches on for a return interval) was built on the branch ``rz`` and has not landed.
+Each cell's charge a period was measured with a characterization testbench of the fifteen cells, their
+drivers and loads, each cell through sources of its own and driven by bits of its own, and fitted as
+q[n] = a + b s[n] + c s[n-1] + d s[n] s[n-1] jointly against the other cells. The runs were copies of that
+testbench in plain ngspice outside the project, with the corner's models and mismatch as signoff writes them
+(seed 1, 2 and 3), 24 periods at 10 ps and reltol 1e-4. The figures below are the spread of the static term
+(b against the cell's own DC current) over the fifteen cells, and the means of the memory (c) and cross (d)
+terms, each relative to a cell's charge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - Cause found
+     - Static spread (typical)
+   * - toggle flip-flop and XOR for the return pulse
+     - the pulse came from a rising and then a falling output, so its width alternated by 26 ps from period
+       to period and moved every cell's charge at half the clock rate
+     - fit residual 0.28 fC a period
+   * - one flip-flop set by the rising edge and cleared after the falling edge; nor and inverter drivers
+     - the slow return line and the two-stage drivers put each cell's edges 5 to 10 ps apart
+     - 1840 to 3240 ppm
+   * - one nand a gate on vgh, 16 um switches and cascode
+     - the data edges in the return interval kicked the gates through the pull-ups' gates and the nands'
+       inner nodes, so the charge followed the previous data (memory 1 %, cross -800 ppm)
+     - 500 to 800 ppm
+   * - nands fed by inverters of the data, four drivers on the window line (170 ps edges)
+     - memory 870 ppm and cross near zero at typical, but 1280 to 1360 ppm of static spread at slow_cold;
+       the window's rising edge lifts the gate that stays high by 35 to 140 mV through the nand's devices,
+       and its weak holder brings it back over about 1 ns, so the output is still 40 uA from its final
+       value when the return interval begins and the settling row fails
+     - 330 to 380 ppm
+   * - a shared pulse line on vgh switched onto each gate by transmission gates
+     - the line's driver loaded vgh so that it fell to vcp
+     - 2070 ppm
+
+In the loop model the third cut's typical terms cost 2.4 to 2.7 dB at the 99th percentile with a unit sigma
+of 0.045 %, of which the static spread alone costs 2.1 to 2.3 dB. The vgh regulator also had to lose its
+cross-coupled loads (31 and 24 degrees of phase margin at typical and fast_hot) and gain a wider output
+stage, because at slow_hot vgh sits 0.16 V under vdd and the first output device ran in triode with no loop
+gain. The sqnr_loss row stays pending until a path that meets it and every other row lands.

@@ -37,8 +37,8 @@ Figures from the clean-clone CI run of commit 93b80f6 (`bash .ci/run` in a fresh
 bench's share: the whole-circuit run 35.9 minutes, the calibration bench 18.2, the model bench 17.4, settling
 4.3, the flow 3.1, the fit bench 2.7, every other bench 2.1 or less). A second clean-clone run, of commit
 3149845, gave the same figures in 1127 s and 115.9 CPU-minutes, every bench about a quarter slower. Its `signoff run signoff/woosa.toml`
-ended SIGNOFF OPEN, with sqnr_loss the only binding row missed, which stands in `signoff/pending` as out of
-reach (`doc/noise.md`), and its three planted faults were caught. The unit-source array is drawn and every
+ended SIGNOFF OPEN, with sqnr_loss the only binding row missed, which stands in `signoff/pending` as unmet
+(`doc/noise.md`, and `doc/failures.rst` for the return-to-zero path that is not yet landed), and its three planted faults were caught. The unit-source array is drawn and every
 row simulates its extracted netlist (capacitance only). The other blocks are simulated from their schematics
 with junction areas, and the core keeps estimated wire loads on the clock and the outputs, so signoff calls
 every figure "met on the schematic". The corners are those of the limits plus slow_hot (ss, 1.71 V, 85 C).
@@ -53,7 +53,7 @@ every figure "met on the schematic". The corners are those of the limits plus sl
 | settling | 3 ns | 2.06 ns | typical |
 | cm_sensitivity | 0.05 % | 0.0073 % | fast_hot |
 | leakage | 4 nA | 0.34 nA | fast_hot |
-| sqnr_loss (model) | 4 dB | 38.6 dB, unmet, out of reach | slow_cold |
+| sqnr_loss (model) | 4 dB | 38.6 dB, unmet | slow_cold |
 | model_agreement | 150 nA | 19.4 nA in 6 samples | slow_cold |
 | power | 3.5 mW | 0.67 mW | typical |
 | cmfb_stability | at least 60 deg | 78.2 deg | fast_hot |

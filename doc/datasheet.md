@@ -234,7 +234,7 @@ steering switch and the common output at the lowest output (vcm 100 mV low, full
 157.7, 50.1 and 42.5 Mohm at typical, slow_cold, fast_hot and slow_hot. The model takes the same figure. The
 drawn array is also judged on its own by `signoff run signoff/woosa_array.toml`, which in the CI run ended
 SIGNOFF PASS: clean in the kit's KLayout deck and Magic's full rules, an LVS match against its schematic, and
-0.33 nA in the array_leakage row at fast_hot. The sqnr_loss row stands in the pending list as out of reach
+0.33 nA in the array_leakage row at fast_hot. The sqnr_loss row stands in the pending list as unmet
 (Noise, Error budget).
 
 ## Area
@@ -324,8 +324,9 @@ error of the switching cells and the units' thermal noise each cost far more tha
 specification. The glitch part depends on the mismatch of each chip's latches and switches, and its
 direction-dependent charge takes either sign from sample to sample. The noise part is the bound of the 300 uA
 full scale at 1.71 V (Noise). Three source designs in the unit's headroom were tried against the noise
-(Output noise and the SQNR loss, Attempts), and none came near the row, so it stands as out of reach in the
-pending list with its best figure.
+(Output noise and the SQNR loss, Attempts), and none came near the row. The switching charge, which costs most
+of the loss, has not been removed on a landed path, so the row stands in the pending list as unmet with its
+best figure.
 
 ## Curves
 
@@ -379,7 +380,7 @@ The following points are open:
 - The crossing, clamp and chopper gaps of the integrator were taken with an earlier scratch deck and not again with the present blocks.
 - Only the unit-source array is drawn. The other blocks have no layout, no extraction and no LVS.
 - The flow's make lvs fails as installed and was not run. The routed search logic has no LVS check.
-- The sqnr_loss row is unmet and stands in the pending list as out of reach. The units' thermal noise alone
+- The sqnr_loss row is unmet and stands in the pending list. The units' thermal noise alone
   costs 13.2 to 15.1 dB, and the direction-dependent glitch charge of the switching cells 7.2 to 38.6 dB
   (Error budget). The glitch part needs data-independent switching, which is not built.
 - The model takes the glitch charge of one cell (cell 8) for every cell of a draw, and its noise as white at

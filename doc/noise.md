@@ -34,7 +34,7 @@ vcm 0.8 V with full scale in 122 ohm) the select switch and a cascode leave abou
 can be quieter than about 0.74 pA/rtHz at 27 C. The model puts the loss of such a source near 7 dB, still
 above 4 dB. The noise-limited SNR depends on the full-scale current and the voltage that the sources spend,
 not on the number of units, so it can only be raised by a larger full scale or a higher supply, which the
-specification fixes. The row is therefore out of reach at 300 uA and 1.71 V.
+specification fixes. The thermal-noise part of the row is therefore out of reach at 300 uA and 1.71 V.
 
 ## Attempts
 
@@ -70,8 +70,9 @@ bound is the resistor source above.
 The quietest design that fits, the narrower source, lowers the noise-limited loss by 1.1 to 1.4 dB, and the
 bound by 5.2 to 5.9 dB. Without the glitch charge the narrower source still loses 13.3 to 14.2 dB at the 99th
 percentile, and even the bound 9.1 to 9.6 dB. With the glitch charge of these samples the narrower source's
-worst corner gives 31.5 dB (slow_cold), which is the row's best figure. The sqnr_loss row therefore stands
-in the pending list as out of reach, with these three attempts and the bound as its record.
+worst corner gives 31.5 dB (slow_cold), which is the row's best figure. The sqnr_loss row stands in the
+pending list as unmet. These three attempts and the bound are the record of its noise part, and the
+switching part is taken up by a return-to-zero path (Design failures).
 
 ## Inter-symbol error
 
