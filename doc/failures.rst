@@ -248,10 +248,13 @@ terms, each relative to a cell's charge.
        inner nodes, so the charge followed the previous data (memory 1 %, cross -800 ppm)
      - 500 to 800 ppm
    * - nands fed by inverters of the data, four drivers on the window line (170 ps edges)
-     - memory 870 ppm and cross near zero at typical, but 1280 to 1360 ppm of static spread at slow_cold;
-       the window's rising edge lifts the gate that stays high by 35 to 140 mV through the nand's devices,
-       and its weak holder brings it back over about 1 ns, so the output is still 40 uA from its final
-       value when the return interval begins and the settling row fails
+     - memory 870 ppm and cross near zero at typical, but 1280 to 1360 ppm of static spread at slow_cold.
+       The output is still 40 uA from its final value when the return interval begins, so the settling row
+       fails. The window's rising edge lifts the gate that stays high by 35 to 140 mV through the nand's
+       devices, but with a stronger holder the gate settles within 0.4 ns and the cell current still
+       trails by about 1 uA for 1 ns: the release disturbs the switched node, and the cell node's 215 fF
+       recovers through the position cascode's 1/gm. A stronger holder also raised the static spread to
+       800 to 1030 ppm
      - 330 to 380 ppm
    * - a shared pulse line on vgh switched onto each gate by transmission gates
      - the line's driver loaded vgh so that it fell to vcp
