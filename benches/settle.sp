@@ -16,6 +16,8 @@ rclk clk_source clk 50
 
 * code 0, then 15 from the edge at 10 ns and 0 from the edge at 58 ns, each held 48 ns so that the final
 * value comes after every slow tail
+* The 0 to 15 step is the first after the operating point, so it does not start from the level that a
+* 15 to 0 step leaves on the internal nodes of woosa_latch's NAND stacks (Conversion path, Results).
 vcode code vss pwl(0 0 8n 0 8.1n {vdd} 56n {vdd} 56.1n 0)
 .include code_bus.inc
 .options klu

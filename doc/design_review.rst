@@ -363,3 +363,9 @@ saturated), that the cross-coupled load cannot latch, start-up within 4.3 us, an
        testbench). No row lost a corner or a sample. The whole-circuit run checks about 40 codes after
        cal_done instead of about 60.
      - ``doc/ci.md``, from the clean-clone CI run that the README cites.
+   * - 40
+     - Settling was quoted only for the first step after the operating point, vcm at 1.0 V went unqualified,
+       and the kit's cells were said to carry junction areas.
+     - low
+     - Datasheet, README and conversion notes corrected.
+     - None, documents only.

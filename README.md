@@ -41,7 +41,7 @@ ended SIGNOFF OPEN, with sqnr_loss the only binding row missed, which stands in 
 (`doc/noise.md`, and `doc/failures.rst` for the return-to-zero path that is not yet landed), and its three planted faults were caught. The unit-source array is drawn and every
 row simulates its extracted netlist (capacitance only). The other blocks are simulated from their schematics
 with junction areas, and the core keeps estimated wire loads on the clock and the outputs, so signoff calls
-every figure "met on the schematic". The corners are those of the limits plus slow_hot (ss, 1.71 V, 85 C).
+every figure "met on the schematic". The kit's flip-flop and clock gate are simulated from the kit's netlists, which carry no junction areas or wiring capacitance, so the power figures and the delays through those cells leave that capacitance out. The corners are those of the limits plus slow_hot (ss, 1.71 V, 85 C).
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
@@ -50,7 +50,7 @@ every figure "met on the schematic". The corners are those of the limits plus sl
 | cal_decision | 0 wrong | 0 in 30 samples, smallest margin 18.4 mV | slow_cold |
 | cal_known_answer (project) | 0 | 0 in 30 samples | every corner |
 | cal_stress_decision (project) | 0 wrong | 0, loads 600 nA apart, smallest margin 23.9 mV | typical |
-| settling | 3 ns | 2.06 ns | typical |
+| settling | 3 ns | 2.06 ns for the first step after the operating point (below the table) | |
 | cm_sensitivity | 0.05 % | 0.0073 % | fast_hot |
 | leakage | 4 nA | 0.34 nA | fast_hot |
 | sqnr_loss (model) | 4 dB | 38.6 dB, unmet | slow_cold |
@@ -70,6 +70,8 @@ every figure "met on the schematic". The corners are those of the limits plus sl
 | noise_limited_loss (printed, model) | | 13.2 to 15.1 dB | fast_hot |
 | array_area (printed) | | 208,919 um2 (386.0 x 541.2 um) | |
 | cal_noise (printed, .noise estimate) | | 6.08 mV, 3.49 nA at 3 sigma | fast_hot |
+
+The settle testbench judges the first step after the operating point. A step that follows an earlier 15 to 0 step settles later, because each NAND stack of woosa_latch keeps on its internal node the level that the falling step left. At slow_cold and slow_hot it comes close to the 3 ns limit.
 
 The model bench puts the SQNR loss of the selected cells alone at 1.0 to 1.3 dB. The units' thermal noise
 (1.72 to 2.05 pA/rtHz a unit, a .noise estimate) costs 13.2 to 15.1 dB, which no 20 uA source in the headroom

@@ -50,6 +50,8 @@ The settling time is t_settle_ns of `signoff sim benches/crossings.toml settle -
 | slow_low_passives | 2.10 | 0.619 |
 | fast_high_passives | 2.71 | 0.735 |
 
+The settle testbench judges the first step after the operating point. A step that follows an earlier 15 to 0 step settles later, because each NAND stack of woosa_latch keeps on its internal node the level that the falling step left. At slow_cold and slow_hot it comes close to the 3 ns limit.
+
 At fast_high_passives the switch gate at 1.89 V lifts the cell node to 0.837 V, 26 mV below the output, so the on switch is in triode. The cell node then follows the output and its wiring adds to the output load, which slows the last part of the step. The same happens at fast_hot, where the smaller output resistor keeps the step within 2.04 ns.
 
 The cross-coupled drivers add less than 1 uW at typical to the inverter drivers they replaced (0.669 mW against 0.668 mW in a copy of the power testbench with the inverter drivers, not kept in the project).

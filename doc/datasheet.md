@@ -127,6 +127,8 @@ cal_start and rst_n may come from any clock domain. rst_n resets the logic at on
 | output load | 100 ohm of res_generic_po to a held vcm and 1 pF to vss, on each output |
 | output common mode vcm | 0.9 V, 0.8 to 1.0 V |
 
+The rows hold with vcm at 0.9 V. At 1.0 V a 0 to 15 step that follows an earlier 15 to 0 step fails the 3 ns settling limit at slow_hot.
+
 The start-up testbench ramps the supply and the reference together over 1 us. A reference that is present before the supply was not simulated.
 
 Each row is simulated at those of the corners below that its limit names, with vcm at 0.9 V. slow_hot is a corner of the project's sign-off configuration for every row that has no corner list of its own, because the settling row was once missed there.
@@ -187,7 +189,8 @@ The selection holds until the next search or the next reset. A reset returns eve
 Every figure in this section is from the clean-clone CI run of commit 93b80f6 (`bash .ci/run` in a fresh
 clone with an empty HOME, 2026-12-22), called the CI run below, whose `signoff run signoff/woosa.toml` ended
 SIGNOFF OPEN with sqnr_loss the only binding row missed. Source says what was simulated: "schematic" means the
-blocks' schematics with junction areas and the drawn array extracted (capacitance only), "model" means the
+blocks' schematics with junction areas, the kit's flip-flop and clock gate from the kit's netlists, which
+carry none (Verification and limitations), and the drawn array extracted (capacitance only), "model" means the
 loop model driven by figures that the model bench simulated in the same way at that corner and sample. Rows
 with samples give the worst sample.
 
@@ -196,7 +199,7 @@ with samples give the worst sample.
 | function_typical | 0 errors | 0 (2 samples) | typical | schematic, search RTL through d_cosim |
 | function | 0 errors | 0 (6 samples) | every corner | schematic, search RTL through d_cosim |
 | cal_decision | 0 wrong | 0 (30 samples), smallest margin 18.4 mV | slow_cold | schematic |
-| settling | 3 ns | 2.06 ns | typical | schematic |
+| settling | 3 ns | 2.06 ns for the first step after the operating point (below the table) | | schematic |
 | cm_sensitivity | 0.05 % | 0.0073 % | fast_hot | schematic |
 | leakage | 4 nA | 0.34 nA | fast_hot | schematic |
 | sqnr_loss | 4 dB | 38.6 dB, unmet (15.4 to 38.6 dB over the samples) | slow_cold | model |
@@ -214,6 +217,8 @@ with samples give the worst sample.
 | bias_stability (project) | at least 60 deg | 81.1 deg | slow_cold | schematic |
 | bias_kick (project) | 1 us | 0.52 us | slow_hot | schematic |
 | unit_output_resistance (project) | at least 30 Mohm | 42.5 Mohm, small-signal at the lowest output | slow_hot | schematic, array extracted |
+
+The settle testbench judges the first step after the operating point. A step that follows an earlier 15 to 0 step settles later, because each NAND stack of woosa_latch keeps on its internal node the level that the falling step left. At slow_cold and slow_hot it comes close to the 3 ns limit.
 
 Printed rows, which gate nothing:
 
@@ -245,7 +250,7 @@ The bias, the latches, the switch pairs, the clock gate, the integrator and the 
 
 ## Power
 
-The power is the average over random codes at 250 MS/s of the power from vdd plus the power that the outputs take from their loads. The reference current is not counted. power.mw of `signoff sim benches/crossings.toml power --corner CORNER` (Conversion path, Results), on the schematics with the extracted array:
+The power is the average over random codes at 250 MS/s of the power from vdd plus the power that the outputs take from their loads. The reference current is not counted. The kit's flip-flop and clock gate are simulated from the kit's netlists, which carry no junction areas or wiring capacitance, so the power figures and the delays through those cells leave that capacitance out. power.mw of `signoff sim benches/crossings.toml power --corner CORNER` (Conversion path, Results), on the schematics with the extracted array:
 
 | Corner | Power |
 |---|---|
@@ -339,8 +344,8 @@ glitch charges -2.29 and 4.12 fC, unit noise 1.90 pA/rtHz), over 1000 draws each
 
 ![Settling of the 0 to 15 step](settling.png)
 
-Differential output current of the settle bench for the step from code 0 to 15 at each corner, the clock
-edge at 10 ns.
+Differential output current of the settle bench for the step from code 0 to 15 at each corner, the first
+step after the operating point, with the clock edge at 10 ns.
 
 ![Full scale against vcm](full_scale_vs_vcm.png)
 
@@ -368,7 +373,7 @@ The drawn unit-source array, 386 x 541 um (Unit-source array layout).
 
 ## Verification and limitations
 
-The drawn array is simulated from its extracted netlist (capacitance only) in every row. `signoff run signoff/woosa_array.toml` found it clean in the kit's KLayout deck and Magic's full rules and matched it to its schematic in LVS. The other analog blocks are simulated from their schematics with junction areas, and woosa_core keeps estimated wire loads of 50 fF on the gated clock and 100 fF on each output. The figures are therefore met on the schematic for all blocks but the array. The search logic runs as RTL in Icarus, against a behavioural model in its own testbench and through d_cosim in the whole-circuit run. Its routed netlist is timed by OpenSTA and not simulated.
+The drawn array is simulated from its extracted netlist (capacitance only) in every row. `signoff run signoff/woosa_array.toml` found it clean in the kit's KLayout deck and Magic's full rules and matched it to its schematic in LVS. The other analog blocks are simulated from their schematics with junction areas, and woosa_core keeps estimated wire loads of 50 fF on the gated clock and 100 fF on each output. The kit's flip-flop and clock gate are simulated from the kit's netlists, which carry no junction areas or wiring capacitance, so the power figures and the delays through those cells leave that capacitance out. The figures are therefore met on the schematic for all blocks but the array. The search logic runs as RTL in Icarus, against a behavioural model in its own testbench and through d_cosim in the whole-circuit run. Its routed netlist is timed by OpenSTA and not simulated.
 
 The whole-circuit run searches two candidates at one position (POSITIONS = 9'b000010000, CANDIDATES = 6'b000011, WAIT_CYCLES = 32) and then runs a code sequence. In the CI run every unit was within 0.0063 % of its settled current when cal_done rose, and no code after cal_done was more than 0.13 uA from the sum of its cells, over 41 codes a run. The full 99-comparison search has been simulated only as RTL.
 
