@@ -37,7 +37,7 @@ The clock gate takes 40 % of the delay to the handover. It is already the strong
 
 ## Results
 
-The settling time is t_settle_ns of `signoff sim benches/crossings.toml settle --corner CORNER`, the later of the two code steps. The power is power.mw of `signoff sim benches/crossings.toml power --corner CORNER`. Both were run on the schematics of the latch and the switch with the extracted array.
+The settling time is t_settle_ns of `signoff sim benches/crossings.toml settle --corner CORNER`, the later of the two code steps. The power is power.mw of `signoff sim benches/crossings.toml power --corner CORNER`. Both were run on the schematics of the latch and the switch with the extracted array. The table was recorded with commit 1bcd1f5, before the array was redrawn as a 7 x 9 grid. The clean-clone CI run of commit bc9b6ac, with the present array, gave settling of 2.06, 1.98, 2.04 and 2.03 ns at typical, slow_cold, fast_hot and slow_hot, and 0.669 mW at typical.
 
 | Corner | Settling (ns) | Power (mW) |
 |---|---|---|
