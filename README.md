@@ -36,9 +36,9 @@ Figures from the clean-clone CI run of commit 93b80f6 (`bash .ci/run` in a fresh
 8 cores, 2026-12-22), which passed in 927 s of wall time and 92.2 CPU-minutes (`doc/ci.md` gives each
 bench's share: the whole-circuit run 35.9 minutes, the calibration bench 18.2, the model bench 17.4, settling
 4.3, the flow 3.1, the fit bench 2.7, every other bench 2.1 or less). A second clean-clone run, of commit
-3149845, gave the same figures in 1127 s and 115.9 CPU-minutes, every bench about a quarter slower. A third, of commit bc9b6ac, gave the same figures on a slower machine in 2255 s and 237.6 CPU-minutes, over CI's budget of 30 minutes and 120 CPU-minutes (`doc/ci.md`). Its `signoff run signoff/woosa.toml`
+3149845, gave the same figures in 1127 s and 115.9 CPU-minutes, every bench about a quarter slower. Its `signoff run signoff/woosa.toml`
 ended SIGNOFF OPEN, with sqnr_loss the only binding row missed, which stands in `signoff/pending` as unmet
-(`doc/noise.md`, and `doc/failures.rst` for the return-to-zero path that is not yet landed), and its three planted faults were caught. The unit-source array is drawn and every
+(`doc/noise.md`, and `doc/failures.rst` for the return-to-zero path that is not yet landed), and its three planted faults were caught. A third clean-clone run, of commit bc9b6ac, gave the same figures on a slower machine in 2255 s and 237.6 CPU-minutes, over CI's budget of 30 minutes and 120 CPU-minutes (`doc/ci.md`). The unit-source array is drawn and every
 row simulates its extracted netlist (capacitance only). The other blocks are simulated from their schematics
 with junction areas, and the core keeps estimated wire loads on the clock and the outputs, so signoff calls
 every figure "met on the schematic". The kit's flip-flop and clock gate are simulated from the kit's netlists, which carry no junction areas or wiring capacitance, so the power figures and the delays through those cells leave that capacitance out. The corners are those of the limits plus slow_hot (ss, 1.71 V, 85 C).

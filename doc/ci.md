@@ -54,7 +54,7 @@ The table gives each bench's runs in that run, from its build folder. A run's ti
 
 A second clean-clone run, of commit 3149845 (which changed only documents, the table script and one logic-bench task), gave the same 30 figures and passed in 1127 s and 115.9 CPU-minutes (user 6830.7 s, system 121.2 s), with every bench about a quarter slower than in the first run (top 45.4 minutes, model 22.1, cal 20.4, settle 6.7). Nothing else ran on the machine during either run, so the difference is the machine's own speed from one hour to the next. Both runs meet the budget, the second with 4 CPU-minutes to spare, so a slower machine could exceed it. The next cuts would be the settle testbench's step (30 ps stays within 0.08 ns of the 10 ps run and takes about a third less time) and the whole-circuit run, which is 39 % of the total.
 
-A third clean-clone run, of commit bc9b6ac (which changed only documents and one comment line of the settle testbench since 3149845), on a machine of 8 cores that reported an Intel Xeon at 2.00 GHz, with nothing else running, 2026-12-23, gave the same 30 figures and passed, but took 2255 s of wall time and 237.6 CPU-minutes (user 14078.1 s, system 177.7 s). **That run is over both budgets**, 30 minutes of wall time and 120 CPU-minutes, and every bench took 2.2 to 3.8 times as long as in the run of 93b80f6 (top 2.2, cal 2.5, model 3.1). On a 2-core machine of that speed CI would need about two hours. The budget is therefore not met on such a machine. The cuts named above (the settle step, the whole-circuit run) save too little on their own; the whole-circuit run, the model bench and the calibration bench together take 74 % of the time and must each shrink by about half. The table of that run, printed by `doc/ci_times.py`:
+A third clean-clone run, of commit bc9b6ac (which changed only documents and one comment line of the settle testbench since 3149845), on a machine of 8 cores that reported an Intel Xeon at 2.00 GHz, with nothing else running, 2026-12-23, gave the same 30 figures and passed, but took 2255 s of wall time and 237.6 CPU-minutes (user 14078.1 s, system 177.7 s). **That run is over both budgets**, 30 minutes of wall time and 120 CPU-minutes, and every bench took 2.2 to 3.8 times as long as in the run of 93b80f6 (top 2.2, cal 2.5, model 3.1). On a 2-core machine of that speed CI would need about two hours. The cuts named above (the settle step, the whole-circuit run) save too little on their own; the whole-circuit run, the model bench and the calibration bench together take 74 % of the time and must each shrink by about half. The table of that run, printed by `doc/ci_times.py`:
 
 | Run | Bench | Runs | Minutes | Longest run (s) |
 |---|---|---|---|---|
